@@ -1,0 +1,49 @@
+# Saulen build: layouts from Python through Magic, netlists from xschem.
+
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+LAYOUTS := gain_cell
+SCHEMATICS := guard_ring gain_cell
+CONFIG := signoff/driver40.toml
+
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
+PYSOURCES := $(wildcard saulen/*.py saulen/cells/*.py) designs/driver40.toml
+
+.PHONY: all install layouts netlists test check clean
+
+all: install layouts netlists
+
+install:
+	@cd / && $(PYTHON) -c "import numpy, saulen; assert saulen.__file__ == '$(CURDIR)/saulen/__init__.py'" \
+	  2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -e $(CURDIR)
+
+layouts: $(GDS)
+
+netlists: $(NETLISTS)
+
+build/gds/%.gds: $(PYSOURCES)
+	$(PYTHON) -m saulen.build $*
+
+build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/netlists $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
+	  -o ../build/netlists -N $*.spice $*.sch
+	@test -s $@
+	@if grep -n 'IS MISSING' $@; then rm -f $@; echo "$@: a symbol was not found" >&2; exit 1; fi
+
+test: all
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pytest -q
+
+check: test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+gain_cell testbench, rated operation with ideal bias
+
+.param cas_drop = 0.6
+
+Xdut IN OUT CAS VSS gain_cell
+VGROUND VSS 0 0
+
+* supply and cascode base
+VCC VCC 0 {vdd}
+VCAS CAS 0 {vdd - cas_drop}
+
+* bias tee into the 20 ohm load
+VTEE VCC TEE 0
+LTEE TEE OUT 1m
+CTEE OUT LOAD 1u
+VLOAD LOAD 0 0
+RLOAD LOAD 0 20
+
+* base bias and AC drive
+VBASE BASE 0 dc 1.1 ac 1
+VPROBE BASE IN 0
+
+.control
+
+* base search
+* Q1's collector current is taken at the ports, as the DC into OUT plus the Q2
+* base current drawn from CAS. We sweep the base and interpolate, once coarse and
+* once fine, because a servo loop around the cell loses the VBIC thermal node in
+* Newton at the slow-hot corners. Q1 saturates past about 1.5 V and its current
+* falls again, so the first crossing is taken.
+set start = 0.5
+set stop = 2.0
+set step = 5m
+repeat 2
+  dc VBASE $start $stop $step
+  let q1_current = i(vtee) - i(vcas)
+  let last = length(q1_current) - 1
+  let k = 0
+  while (k lt last) and (q1_current[k] lt 10m)
+    let k = k + 1
+  end
+  if (k eq 0) or (q1_current[k] lt 10m)
+    echo "no base voltage from $start to $stop V gives 10 mA in Q1, so nothing is measured"
+    quit
+  end
+  let base = v(in)[k-1] + (10m - q1_current[k-1]) * (v(in)[k] - v(in)[k-1]) / (q1_current[k] - q1_current[k-1])
+  let start = base - 5m
+  let stop = base + 5m
+  set start = $&start
+  set stop = $&stop
+  set step = 50u
+end
+alter VBASE dc = base
+
+* operating point
+op
+let q1_ma = 1e3 * (i(vtee) - i(vcas))
+echo "base at $&v(in) V for $&q1_ma mA in Q1"
+
+* quiescent VCE, from Q1's collector (mid) and emitter (emit) nets
+let vce_q1_v = v(xdut.mid) - v(xdut.emit)
+let vce_q2_v = v(out) - v(xdut.mid)
+echo "vce_q1_v = $&vce_q1_v"
+echo "vce_q2_v = $&vce_q2_v"
+
+* gm and input capacitance at 1 GHz
+ac lin 1 1e9 1e9
+let gm_ms = 1e3 * mag(i(vload)) / mag(v(in))
+let cin_ff = 1e15 * imag(i(vprobe) / v(in)) / (2 * pi * 1e9)
+echo "gm_ms = $&gm_ms"
+echo "cin_ff = $&cin_ff"
+.endc
+
+.end

@@ -1,0 +1,353 @@
+Design review
+=============
+
+This page keeps the findings raised against the driver40 plan, the change made for each, and the
+test or run that is meant to show that the change holds.
+
+First review
+------------
+
+The first review, recorded in the driver40 design review, took ordinary operation, operation at
+the limits and mode changes, and the budgets in turn. Every one of its ten findings was fixed in
+the Saulen architecture, and no limit was eased. Most of the tests that hold these fixes come with
+parts that are not built yet, so the last column names the issue and part that brings each one.
+
+The gain cell and its own bench are the only parts being built so far. The gain cell layout is
+drawn with Nx = 6, and the gain_cell bench prints the cell's transconductance at 1 GHz, the quiescent VCE of Q1 and Q2
+with ideal bias and the input capacitance at all five corners. Together they cover the Nx of at
+least 6 in finding 1 and nothing more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Nx = 4 at the rated swing runs past 3 mA per emitter, Q2 reaches 132 C at 85 C, and THD
+       is 4.0 to 8.8 % at the slow-hot corners.
+     - high
+     - Q1 and Q2 have Nx of at least 6. The cell-count study bounds the peak current to 3 mA per
+       emitter and tunes THD at the slow-hot corners. New rows peak_emitter_current and
+       junction_temperature.
+     - Nx of at least 6: the gain cell layout and the gain_cell bench. The rest comes later with
+       the distortion bench (with driver40_core), the operating_point bench (issue 5) and the
+       constraint table of the cell-count study (issue 3).
+   * - 2
+     - The output line's DC drop puts the near-end cell 126 to 168 mV below the far-end cell,
+       which eats most of the 200 mV window of Q2 VCE.
+     - high
+     - Every cell gets its own CAS tap from a static divider that follows the line's drop, with no
+       signal path from OUT to CAS. Corners carry the TopMetal2 sheet resistance.
+     - The operating_point bench figures vce_cascode_min_v and vce_cascode_max_v (issue 5), and
+       the distortion bench at every corner (with driver40_core).
+   * - 3
+     - The CAS drop was IREF times an rppd resistor, so it moved about 52 mV with the res corner,
+       and the Q2 base currents added about 35 mV.
+     - medium
+     - The drop is a resistor ratio times an on-chip reference, and CAS is buffered.
+     - The operating_point bench at both res corners and a unit test of the bias equations
+       against a DC simulation (issue 5).
+   * - 4
+     - Line ladders written once at 27 C and typical sheet resistance under-read the line's DC
+       drop by 22 % at 85 C.
+     - medium
+     - Ladder resistors read tm2_sheet_ohm from the corner and carry tc1 = 3.8e-3 at tnom = 27.
+     - A unit test of the ladder writer and the corner parameter, with the line model (issue 3).
+   * - 5
+     - With VCC raised to 7.1 V for self-biased operation, CAS followed it, Q2 saturated and Q1
+       sat at 1.89 V.
+     - high
+     - The termination returns to its own port, VTERM, which is tied to VCC in rated operation
+       and raised alone in self-biased operation.
+     - An operating_point run in self-biased operation (issue 5), recorded in the datasheet once
+       it is written.
+   * - 6
+     - A 6.3 um output line is 14 % over its current rating at the upper edge of the
+       cell_current row.
+     - medium
+     - The line ends and the extension are at least 7.6 um wide, tap via stacks are sized for
+       11.5 mA, and the new current_density_margin row comes from our own current-density check
+       in both operations.
+     - The electromigration bench and the current-density check, in a later issue that is not
+       assigned yet.
+   * - 7
+     - The line model assumed air above TopMetal2, while Magic gives 31 to 49 % more capacitance,
+       so the 30 % check would fail a correct design.
+     - medium
+     - The model is a microstrip covered by the kit's passivation, compared per unit length with
+       calibration strips over the driver's own ground plane, and the ratio is recorded.
+     - The line-model tests against a hand calculation and the calibration strips (issue 3).
+   * - 8
+     - Only the gain cell had a guard ring, so the guard-ring check would fail a clean
+       bias_generator or driver40_core.
+     - medium
+     - bias_mirror and the Q1 replica get guard rings, and the check runs on every built GDS that
+       holds an npn13G2 or a MOS device.
+     - The guard-ring check tests and the missing_guard_ring fault (issue 5).
+   * - 9
+     - The CI budget had no room for a point of the cell-count study, no 2-core time and no
+       compression bench.
+     - medium
+     - CI re-simulates the committed optimum at one N, transients start from the DC state of the
+       bias tee and DC block, and the compression bench and a 2-core time are in the budget.
+     - The CI time recorded as each issue that adds benches closes, the re-simulation of the
+       optimum with the cell-count study (issue 3), and the 2-core time once the distortion bench
+       exists (with driver40_core).
+   * - 10
+     - With Nx = 6 and a uniform 7.6 um output line, the bandwidth fell to 44 GHz at hbt wcs and
+       85 C, below the 50 GHz row.
+     - high
+     - The output line tapers to the width its larger DC current needs, and the cell-count study
+       tunes Re and the widths above those floors.
+     - The cell-count study (issue 3), then the sparam bench at every corner (with
+       driver40_core).
+
+The same review found the breakdown margins at the rated swing, the termination limits over the
+corners, the power, the dielectric height, the ladder's section length and the finger contacts
+sound. It also noted that the halved_degeneration fault raises the cell current by about 60 %, so
+THD fails by high injection as much as by lost degeneration. The fault is caught either way, and
+the design was not changed for it.
+
+Second review (issue 7)
+-----------------------
+
+Four more cases were found by reading the Saulen architecture after the first review's fixes. We
+checked each with one short ngspice deck under ``doc/analysis/``. These decks are analysis decks
+with ideal stand-ins for the parts that are not built yet, not signed-off benches. They share one
+model of the driver:
+
+- ten cells, each a kit npn13G2 cascode (Q1 and Q2 with Nx = 6, ``hbt_typ``, self-heating on,
+  27 C) with an ideal 30 ohm Re,
+- an output line of nine equal 0.311 ohm resistors between the taps, which puts the near-end
+  cell 140 mV from the far-end cell at 10 mA per cell (the Saulen architecture, Rated operation),
+  with OUT at the far-end tap,
+- one ideal 45.9 ohm resistor for the termination, at the near-end tap,
+- ideal VBB (1.212 V, which gives 9.96 mA per cell) and CAS sources, with the rated CAS taps
+  1.9 V at the far end and 3.11 mV lower per unit of the line's drop toward the near end.
+
+Every figure below is at typical only. Each deck was run on its own in a folder under ``/tmp``,
+with ngspice-45 on one thread. For the three decks that use the kit, the PDK's ngspice
+``.spiceinit`` was copied beside the deck first. The command lines were::
+
+   export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1
+   cd /tmp/saulen_case1 && ngspice -b self_bias_no_cell_current.sp
+   cd /tmp/saulen_case2 && ngspice -b self_bias_cas_taps.sp
+   cd /tmp/saulen_case3 && ngspice -b vterm_supply_inductance.sp
+   cd /tmp/saulen_case4 && ngspice -b self_bias_grounded_load.sp
+
+All four cases hold for the plan as it stands, and none is fixed yet. The rules that follow from
+them are written into the driver40 design notes.
+
+Case 1: VTERM without cell current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In self-biased operation only the cell current pulls the output line down from VTERM to about
+2.5 V. If VTERM is at 7.1 V before the cells conduct, or IREF or VCC is lost while it is there,
+the whole line rises to VTERM, and every Q2 sees VTERM minus its CAS across its collector-base
+junction. The limit is BVCBO, 3.8 V.
+
+Run with ``self_bias_no_cell_current.sp`` (case 1 folder), VTERM at 7.1 V and no DC load on OUT:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - State
+     - OUT
+     - Termination current
+     - Largest Q2 VCB
+   * - Cells on (VBB 1.212 V, far-end CAS 1.9 V)
+     - 2.388 V
+     - 99.6 mA
+     - 0.77 V
+   * - IREF absent (VBB 0 V, far-end CAS 1.9 V)
+     - 7.100 V
+     - 0.27 nA
+     - 5.34 V
+   * - VCC absent (VBB 0 V, CAS 0 V)
+     - 7.100 V
+     - 0.21 nA
+     - 7.10 V
+
+The largest VCB with IREF absent is at the near-end cell, whose rated CAS tap is 1.76 V. A sweep
+of VBB in the same run puts the near-end VCB at 3.8 V when the termination current is 33.6 mA
+(VBB 0.897 V). Below that current the near-end Q2 is past its limit. Note that the kit model
+carries no avalanche current here (there is no current for it to multiply), so a simulation alone
+will not flag the overstress. It has to be checked against the limit.
+
+The case holds. With the cells on, the same run also gives a largest Q2 VCE of 1.66 V at the
+near end, which is case 2 at a slightly lower OUT.
+
+The rule is a supply order. VTERM stays tied to VCC until VCC and IREF are up and the cell current
+is there, and then rises. On power-down VTERM falls back to VCC first. Without cell current VTERM
+must stay below the lowest CAS tap plus 3.8 V (5.56 V with the rated taps, 3.8 V with VCC
+absent). Loss of IREF while VTERM is raised cannot be handled by the supply order. The line
+rises as soon as the cell current falls, with no delay of its own worth counting, so an external
+interlock on the termination current can only shorten the overstress. The bias_generator
+(issue 5) must hold the cells on from VCC when IREF is lost, or the driver needs a clamp. The
+operating_point bench (issue 5) must simulate power-up, power-down and IREF loss against the VCB
+limit.
+
+Case 2: CAS taps in self-biased operation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rated CAS taps fall toward the near end because in rated operation the DC enters at OUT and
+the near-end cell sits lowest. In self-biased operation the DC enters at the near end, so the
+near-end cell sits highest, about 140 mV above OUT. With the rated taps its Q2 VCE grows by twice
+the drop. Hand arithmetic gives about 1.78 V, above BVCEO of 1.6 V.
+
+Run with ``self_bias_cas_taps.sp`` (case 2 folder). In self-biased operation the deck sweeps
+VTERM and sets it where OUT is 2.500 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Operation and CAS taps
+     - VTERM
+     - Near-end tap
+     - Q2 VCE, far to near
+   * - Rated, rated taps
+     - 2.5 V (tied to VCC)
+     - 2.369 V
+     - 1.497 to 1.505 V
+   * - Self-biased, rated taps
+     - 7.212 V
+     - 2.640 V
+     - 1.497 to 1.771 V
+   * - Self-biased, taps of the opposite slope
+     - 7.240 V
+     - 2.640 V
+     - 1.497 to 1.498 V
+
+In rated operation the termination takes 2.86 mA from VTERM, so the line carries slightly less
+than the cell current and its drop is 131 mV. With the opposite-slope taps the near-end CAS is
+2.04 V, and the largest Q1 VCE is 0.84 V.
+
+The case holds, and hand arithmetic was enough to show it (1.78 V by hand, 1.771 V in the run).
+The run adds two things: with the opposite-slope taps every Q2 is back at 1.50 V, and OUT at
+2.5 V needs VTERM of about 7.2 V rather than 7.1 V, because the near end sits above OUT by the
+line's drop.
+
+The rule is that the bias_generator (issue 5) provides a second setting of the CAS divider for
+self-biased operation, whose taps rise toward the near end by the line's drop. The operating_point
+bench runs both operations at every corner and holds every Q2 VCE to 1.40 to 1.60 V in both.
+
+Case 3: no on-chip AC return for the termination
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The six fingers return to VTERM, which is a supply port with no capacitor to VSS on the chip. Any
+inductance in the supply connection then sits in series with the termination. With 0.3 nH it is
+94 ohm at 50 GHz by hand.
+
+Run with ``vterm_supply_inductance.sp`` (case 3 folder). The deck uses ideal elements only: a
+lumped 45.9 ohm termination, the supply inductance to an ideal supply, and a capacitor
+with a damping resistor from VTERM to VSS. It prints the reflection magnitude against 40 ohm at
+the near end:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 28
+
+   * - VTERM network
+     - 10 GHz
+     - 30 GHz
+     - 50 GHz
+     - Largest, 0.1 to 50 GHz
+   * - Ideal supply
+     - 0.069
+     - 0.069
+     - 0.069
+     - 0.069
+   * - 0.3 nH, no decoupling
+     - 0.225
+     - 0.553
+     - 0.741
+     - 0.741 at the band edge
+   * - 0.3 nH, 20 pF with 2 ohm
+     - 0.092
+     - 0.090
+     - 0.090
+     - 0.150 at 2.1 GHz
+   * - 0.3 nH, 20 pF with 3 ohm
+     - 0.102
+     - 0.100
+     - 0.100
+     - 0.131 at 2.3 GHz
+   * - 0.3 nH, 20 pF with 4 ohm
+     - 0.112
+     - 0.110
+     - 0.110
+     - 0.123 at 2.7 GHz
+   * - 0.3 nH, 10 pF with 3 ohm
+     - 0.106
+     - 0.101
+     - 0.100
+     - 0.176 at 3.0 GHz
+   * - 1 nH, 20 pF with 3 ohm
+     - 0.101
+     - 0.100
+     - 0.100
+     - 0.230 at 1.1 GHz
+
+The case holds (0.741 at 50 GHz against 0.069 with an ideal supply). The series resistor damps
+the resonance of the capacitor with the supply inductance, which falls near 2 GHz for 20 pF and
+0.3 nH, at the cost of a few hundredths of reflection above it.
+
+The rule is an on-chip capacitor of about 20 pF with about 3 ohm in series from VTERM to VSS,
+placed beside the fingers in the termination (issue 4) or in driver40_core. At the typical
+1.5 fF/um2 of the MIM capacitor that is about 13,000 um2, and its breakdown voltage of at least
+15 V is above the highest VTERM of self-biased operation (SG13G2 Process Specification, section
+2.12). The sparam and distortion benches feed VTERM and VCC through 0.3 nH each, stated in the
+bench.
+
+Case 4: grounded load in self-biased operation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Self-biased operation assumes that the load takes no DC. A 40 ohm load returned to ground at OUT
+shares the termination current with the cells. By hand, OUT settles near
+(7.1/45.9 - 0.1) x 21.4 = 1.2 V and Q2 saturates.
+
+Run with ``self_bias_grounded_load.sp`` (case 4 folder). The second state sweeps VTERM and sets it
+where OUT is 2.500 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - VTERM 7.1 V
+     - VTERM for OUT at 2.5 V
+   * - VTERM
+     - 7.100 V
+     - 10.258 V
+   * - OUT
+     - 1.087 V
+     - 2.500 V
+   * - Termination current
+     - 126.3 mA
+     - 162.2 mA
+   * - Load current
+     - 27.2 mA
+     - 62.5 mA
+   * - Q2 VCE, least to largest
+     - 0.17 to 0.46 V
+     - 1.497 to 1.943 V
+   * - Current drawn from the CAS taps
+     - 0.52 mA
+     - 0.17 mA
+   * - Dissipation in the termination
+     - 0.73 W
+     - 1.21 W
+
+The case holds. At 7.1 V every Q2 is saturated. Raising VTERM to 10.26 V restores OUT, but the
+line then carries the load current as well, so the near-end Q2 reaches 1.94 V VCE, and the
+termination carries 162 mA, well above the 100 mA that its fingers are sized for.
+
+The rule is that in self-biased operation the load must be DC-blocked or returned to 2.5 V. The
+ports table in the driver40 design notes says so, the datasheet must say so when it is written,
+and every self-biased bench uses such a load.

@@ -1,0 +1,1 @@
+"""Saulen: IHP SG13G2 layout primitives and the driver blocks built from them."""

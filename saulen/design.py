@@ -1,0 +1,119 @@
+"""Read and validate designs/*.toml before any generator runs."""
+
+import math
+import tomllib
+from pathlib import Path
+
+from . import pdk
+
+DESIGN_FILE = Path(__file__).resolve().parent.parent / "designs" / "driver40.toml"
+
+
+class ParameterError(ValueError):
+    def __init__(self, name, value, allowed):
+        self.name, self.value, self.allowed = name, value, allowed
+        super().__init__(f"{name} = {value!r} is outside the allowed range: {allowed}")
+
+
+def load(path=DESIGN_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError("design file", str(path), "an existing TOML file")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError("design file", str(path), f"valid TOML ({error})") from None
+
+
+def kit(design):
+    name = design.get("kit")
+    if not isinstance(name, str):
+        raise ParameterError("kit", name, f"the string {pdk.KIT!r}")
+    try:
+        return pdk.check_kit(name)
+    except pdk.KitError:
+        raise ParameterError("kit", name, f"{pdk.KIT!r}, the only kit the generators draw for") from None
+
+
+def _number(section, key, where, low=None, high=None, integer=False):
+    name = f"{where}.{key}"
+    if key not in section:
+        raise ParameterError(name, None, "a value must be given")
+    value = section[key]
+    kind = int if integer else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kind) or \
+            (isinstance(value, float) and not math.isfinite(value)):
+        raise ParameterError(name, value, "an integer" if integer else "a number")
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise ParameterError(name, value, f"{low} to {high}")
+    return value
+
+
+def gain_cell(design):
+    """Checked gain_cell parameters."""
+    where = "gain_cell"
+    section = design.get(where)
+    if not isinstance(section, dict):
+        raise ParameterError(where, section, "a [gain_cell] table")
+
+    low, high = pdk.NPN_NX_RANGE
+    params = {
+        "nx": _number(section, "nx", where, low, high, integer=True),
+        "cell_current_ma": _number(section, "cell_current_ma", where, 0.1, 30.0),
+        "re_ohm": _number(section, "re_ohm", where, 1.0, 500.0),
+        "re_branches": _number(section, "re_branches", where, 1, 8, integer=True),
+        "re_width_um": _number(section, "re_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
+        "re_length_um": _number(section, "re_length_um", where, pdk.RPPD_MIN_LENGTH, 100.0),
+        "branch_current_ma": _number(section, "branch_current_ma", where, 0.01, 50.0),
+        "cas_cap_pf": _number(section, "cas_cap_pf", where, 0.01, 20.0),
+        "cas_cap_width_um": _number(section, "cas_cap_width_um", where, pdk.MIM_MIN_SIDE, 75.0),
+        "cas_cap_length_um": _number(section, "cas_cap_length_um", where, pdk.MIM_MIN_SIDE, 75.0),
+    }
+
+    # branch currents and contacts
+    shared = params["cell_current_ma"] / params["re_branches"]
+    if params["branch_current_ma"] < shared - 1e-9:
+        raise ParameterError(f"{where}.branch_current_ma", params["branch_current_ma"],
+                             f"at least {shared:g} (cell current over {params['re_branches']} branches)")
+    peak = pdk.NPN_EMITTER_MA * params["nx"]
+    if params["cell_current_ma"] > peak:
+        raise ParameterError(f"{where}.cell_current_ma", params["cell_current_ma"],
+                             f"at most {peak:g} ({pdk.NPN_EMITTER_MA:g} mA per emitter)")
+    needed = math.ceil(params["branch_current_ma"] / pdk.CONTACT_MA - 1e-9)
+    contacts = pdk.rppd_contacts_per_head(params["re_width_um"])
+    if contacts < needed:
+        raise ParameterError(f"{where}.re_width_um", params["re_width_um"],
+                             f"wide enough for {needed} contacts per head "
+                             f"({params['branch_current_ma']:g} mA at {pdk.CONTACT_MA} mA each); "
+                             f"it holds {contacts}")
+
+    # drawn values against the intent
+    branch = pdk.rppd_ohm(params["re_width_um"], params["re_length_um"])
+    drawn = branch / params["re_branches"]
+    if abs(drawn - params["re_ohm"]) > 0.02 * params["re_ohm"]:
+        raise ParameterError(f"{where}.re_length_um", params["re_length_um"],
+                             f"a length that gives re_ohm = {params['re_ohm']:g} within 2 % "
+                             f"(it gives {drawn:.2f})")
+    area = params["cas_cap_width_um"] * params["cas_cap_length_um"]
+    if area > pdk.MIM_MAX_AREA_UM2:
+        raise ParameterError(f"{where}.cas_cap_width_um", params["cas_cap_width_um"],
+                             f"an area of at most {pdk.MIM_MAX_AREA_UM2:g} um2")
+    cap_pf = area * pdk.MIM_FARAD_PER_UM2 * 1e12
+    if abs(cap_pf - params["cas_cap_pf"]) > 0.05 * params["cas_cap_pf"]:
+        raise ParameterError(f"{where}.cas_cap_width_um", params["cas_cap_width_um"],
+                             f"a size that gives cas_cap_pf = {params['cas_cap_pf']:g} within 5 % "
+                             f"(it gives {cap_pf:.2f})")
+    params["re_branch_ohm"] = branch
+    return params
+
+
+def guard_ring(design):
+    where = "guard_ring"
+    section = design.get(where)
+    if not isinstance(section, dict):
+        raise ParameterError(where, section, "a [guard_ring] table")
+    return {
+        "width_um": _number(section, "width_um", where, 0.5, 10.0),
+        "clearance_max_um": _number(section, "clearance_max_um", where, 0.5, 50.0),
+    }

@@ -1,0 +1,74 @@
+"""Reading device geometry from GDS, and the layers Magic leaves out."""
+
+import klayout.db as kdb
+
+from .tcl import Rect
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "pSD": (14, 0), "Via1": (19, 0), "MIM": (36, 0),
+    "Metal5": (67, 0), "EXTBlock": (111, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+}
+
+
+def _read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+def _boxes(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return []
+    region = kdb.Region(cell.begin_shapes_rec(index)).merged()
+    return [Rect(b.left * layout.dbu, b.bottom * layout.dbu, b.right * layout.dbu, b.top * layout.dbu)
+            for b in (polygon.bbox() for polygon in region.each())]
+
+
+def _extent(layout, cell, name):
+    boxes = _boxes(layout, cell, name)
+    if not boxes:
+        raise ValueError(f"no {name} shapes in {cell.name}")
+    total = boxes[0]
+    for box in boxes[1:]:
+        total = total.union(box)
+    return total
+
+
+def npn_geometry(path):
+    """Collector and base bars (Metal1 pins), emitter strip (Metal2 pin) and pSD extent."""
+    layout, cell = _read(path)
+    bars = sorted(_boxes(layout, cell, "Metal1.pin"), key=lambda rect: rect.y0)
+    strips = _boxes(layout, cell, "Metal2.pin")
+    if len(bars) != 2 or len(strips) != 1:
+        raise ValueError(f"{path}: npn13G2 pins are not one base bar, one collector bar and one emitter strip")
+    return {"B": bars[0], "C": bars[1], "E": strips[0], "extent": _extent(layout, cell, "pSD")}
+
+
+def mim_geometry(path):
+    layout, cell = _read(path)
+    return {"MIM": _extent(layout, cell, "MIM"), "Metal5": _extent(layout, cell, "Metal5"),
+            "TopMetal1": _extent(layout, cell, "TopMetal1")}
+
+
+def add_extblock(path, prefix="rppd"):
+    """Cover every Magic-drawn rppd with EXTBlock over its pSD, as the kit's PCell does."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    psd = layout.find_layer(*LAYERS["pSD"])
+    block = layout.layer(*LAYERS["EXTBlock"])
+    touched = 0
+    for cell in layout.each_cell():
+        if not cell.name.startswith(prefix) or psd is None:
+            continue
+        region = kdb.Region(cell.shapes(psd))
+        if region.is_empty():
+            raise ValueError(f"{path}: {cell.name} has no pSD to cover")
+        cell.shapes(block).insert(region)
+        touched += 1
+    layout.write(str(path))
+    return touched

@@ -1,0 +1,71 @@
+"""SG13G2 facts that the generators and checks rely on."""
+
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# SG13G2 Process Specification, section 2.15 (mA per cut, mA per um of width)
+CONTACT_MA = 0.3
+VIA_MA = 0.4
+TOPVIA1_MA = 1.4
+TOPVIA2_MA = 10.0
+METAL1_MA_PER_UM = 1.0
+METAL_MA_PER_UM = 2.0
+TOPMETAL1_MA_PER_UM = 15.0
+TOPMETAL2_MA_PER_UM = 16.0
+
+# SG13G2 Layout Rules, sections 5 and 6 (um)
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+CONT_ACTIV_ENCLOSURE = 0.07
+RPPD_MIN_WIDTH = 0.5
+RPPD_MIN_LENGTH = 0.5
+RPPD_SHEET_OHM = 260.0
+RPPD_HEAD_OHM_M = 35e-6      # per head, times 1/w
+MIM_MIN_SIDE = 1.14
+MIM_MAX_AREA_UM2 = 5625.0
+MIM_FARAD_PER_UM2 = 1.5e-15
+NPN_NX_RANGE = (1, 10)
+NPN_EMITTER_MA = 3.0          # model card's valid range per emitter
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    """PDK_ROOT, checked to hold this kit."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no {KIT} folder")
+    return Path(root)
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise KitError(f"kit = {kit!r} is not supported; the generators draw for {KIT!r} only")
+    return kit
+
+
+def magicrc():
+    return pdk_root() / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
+
+
+def klayout_path():
+    return pdk_root() / KIT / "libs.tech" / "klayout"
+
+
+def rppd_contacts_per_head(width_um):
+    """Contacts in one head row of a Magic-drawn rppd (bar 0)."""
+    usable = width_um - 2 * CONT_ACTIV_ENCLOSURE + CONT_SPACE
+    return max(0, int(usable / (CONT_SIZE + CONT_SPACE) + 1e-9))
+
+
+def rppd_ohm(width_um, length_um):
+    """Kit rppd value for b = 0, heads included."""
+    width_m = width_um * 1e-6
+    return 2 * RPPD_HEAD_OHM_M / width_m + RPPD_SHEET_OHM * length_um / (width_um + 0.006)

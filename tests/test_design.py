@@ -1,0 +1,187 @@
+import copy
+import tomllib
+
+import pytest
+
+from saulen import build, design, pdk
+
+ROOT = design.DESIGN_FILE.parent.parent
+
+
+@pytest.fixture
+def values():
+    return design.load()
+
+
+def write(tmp_path, values):
+    lines = []
+    for key, value in values.items():
+        if not isinstance(value, dict):
+            lines.append(f"{key} = {value!r}".replace("'", '"'))
+    for section, table in values.items():
+        if isinstance(table, dict):
+            lines.append(f"[{section}]")
+            for key, value in table.items():
+                text = "true" if value is True else "false" if value is False else repr(value)
+                lines.append(f"{key} = {text}".replace("'", '"'))
+    path = tmp_path / "design.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def rejected(values, name):
+    with pytest.raises(design.ParameterError) as caught:
+        design.gain_cell(values)
+    assert caught.value.name == f"gain_cell.{name}"
+    assert name in str(caught.value)
+    return caught.value
+
+
+def with_width(values, width):
+    """Width and a length that keeps Re on target."""
+    changed = copy.deepcopy(values)
+    cell = changed["gain_cell"]
+    cell["re_width_um"] = width
+    target = cell["re_ohm"] * cell["re_branches"] - 2 * pdk.RPPD_HEAD_OHM_M / (width * 1e-6)
+    cell["re_length_um"] = round(target * (width + 0.006) / pdk.RPPD_SHEET_OHM, 3)
+    return changed
+
+
+def test_committed_design_passes(values):
+    params = design.gain_cell(values)
+    assert params["nx"] == 6
+    assert params["re_branch_ohm"] / params["re_branches"] == pytest.approx(params["re_ohm"], rel=0.02)
+    assert design.guard_ring(values)["width_um"] >= 0.5
+    assert design.kit(values) == "ihp-sg13g2"
+
+
+@pytest.mark.parametrize("nx, ok", [(0, False), (1, True), (10, True), (11, False)])
+def test_nx_range(values, nx, ok):
+    values["gain_cell"]["nx"] = nx
+    values["gain_cell"]["cell_current_ma"] = 2.9
+    values["gain_cell"]["branch_current_ma"] = 2.9
+    if ok:
+        assert design.gain_cell(values)["nx"] == nx
+    else:
+        error = rejected(values, "nx")
+        assert "1 to 10" in error.allowed
+
+
+def test_cell_current_per_emitter(values):
+    values["gain_cell"]["nx"] = 3
+    values["gain_cell"]["cell_current_ma"] = 9.0
+    values["gain_cell"]["branch_current_ma"] = 5.0
+    design.gain_cell(values)
+    values["gain_cell"]["cell_current_ma"] = 9.01
+    rejected(values, "cell_current_ma")
+
+
+def test_rppd_narrower_than_the_kit_allows(values):
+    values["gain_cell"]["re_width_um"] = 0.495
+    error = rejected(values, "re_width_um")
+    assert error.value == 0.495
+
+
+def test_rppd_shorter_than_the_kit_allows(values):
+    values["gain_cell"]["re_length_um"] = 0.495
+    rejected(values, "re_length_um")
+
+
+def test_contacts_for_the_branch_current(values):
+    # 17 contacts carry 5 mA at 0.3 mA each; 16 do not
+    assert pdk.rppd_contacts_per_head(5.74) == 17
+    assert pdk.rppd_contacts_per_head(5.73) == 16
+    design.gain_cell(with_width(values, 5.74))
+    error = rejected(with_width(values, 5.73), "re_width_um")
+    assert "17 contacts" in error.allowed and "holds 16" in error.allowed
+
+
+def test_branch_current_must_cover_its_share(values):
+    values["gain_cell"]["branch_current_ma"] = 4.99
+    rejected(values, "branch_current_ma")
+
+
+def test_drawn_re_must_match_its_target(values):
+    values["gain_cell"]["re_length_um"] = 1.30
+    rejected(values, "re_length_um")
+
+
+def test_cap_area_limit(values):
+    values["gain_cell"]["cas_cap_width_um"] = 75.0
+    values["gain_cell"]["cas_cap_length_um"] = 75.01
+    rejected(values, "cas_cap_length_um")
+
+
+@pytest.mark.parametrize("value", ["6", 6.5, True, float("nan")])
+def test_nx_must_be_an_integer(values, value):
+    values["gain_cell"]["nx"] = value
+    rejected(values, "nx")
+
+
+def test_missing_key(values):
+    del values["gain_cell"]["re_ohm"]
+    rejected(values, "re_ohm")
+
+
+def test_missing_table(values):
+    del values["gain_cell"]
+    with pytest.raises(design.ParameterError):
+        design.gain_cell(values)
+
+
+def test_missing_and_garbled_file(tmp_path):
+    with pytest.raises(design.ParameterError):
+        design.load(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[gain_cell\nnx = 6\n")
+    with pytest.raises(design.ParameterError) as caught:
+        design.load(garbled)
+    assert "valid TOML" in str(caught.value)
+
+
+def test_wrong_kit_is_refused(values, tmp_path):
+    values["kit"] = "nokit"
+    with pytest.raises(design.ParameterError) as caught:
+        build.script_for("gain_cell", write(tmp_path, values))
+    assert "nokit" in str(caught.value)
+
+
+def test_generator_stops_before_magic(values, tmp_path, monkeypatch):
+    values["gain_cell"]["nx"] = 11
+    calls = []
+    # Magic and KLayout are both started through subprocess.run
+    monkeypatch.setattr(build.subprocess, "run", lambda *args, **kwargs: calls.append(args))
+    with pytest.raises(design.ParameterError):
+        build.script_for("gain_cell", write(tmp_path, values))
+    assert calls == []
+
+
+def test_missing_pdk_root(values, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(pdk.KitError) as caught:
+        build.script_for("gain_cell", write(tmp_path, values))
+    assert "PDK_ROOT" in str(caught.value)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(pdk.KitError):
+        build.script_for("gain_cell", write(tmp_path, values))
+
+
+def test_unknown_cell():
+    with pytest.raises(design.ParameterError):
+        build.script_for("nocell")
+
+
+def test_main_reports_bad_input(values, tmp_path, monkeypatch, capsys):
+    values["gain_cell"]["re_width_um"] = 0.4
+    path = write(tmp_path, values)
+    monkeypatch.setattr(design, "DESIGN_FILE", path)
+    monkeypatch.setattr(build.script_for, "__defaults__", (path,))
+    assert build.main(["gain_cell"]) == 2
+    message = capsys.readouterr().err
+    assert "gain_cell.re_width_um = 0.4" in message and "0.5" in message
+
+
+def test_writer_round_trip(values, tmp_path):
+    path = write(tmp_path, values)
+    with open(path, "rb") as handle:
+        assert tomllib.load(handle) == values
