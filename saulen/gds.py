@@ -63,9 +63,9 @@ def add_extblock(path, prefix="rppd"):
     block = layout.layer(*LAYERS["EXTBlock"])
     touched = 0
     for cell in layout.each_cell():
-        if not cell.name.startswith(prefix) or psd is None:
+        if not cell.name.startswith(prefix):
             continue
-        region = kdb.Region(cell.shapes(psd))
+        region = kdb.Region(cell.shapes(psd)) if psd is not None else kdb.Region()
         if region.is_empty():
             raise ValueError(f"{path}: {cell.name} has no pSD to cover")
         cell.shapes(block).insert(region)

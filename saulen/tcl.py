@@ -59,6 +59,7 @@ class Script:
         self.reads = []
         self.ports = []
         self.instances = set()
+        self.regions = {}
 
     def read_gds(self, path):
         self.reads.append(str(path))

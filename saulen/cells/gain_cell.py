@@ -102,6 +102,8 @@ def build(params, ring, folder):
                  content.y1 + RING_MARGIN)
     outer = guard_ring.draw(script, inner, ring["width_um"])
 
+    script.regions.update(IN=in_rect, OUT=out_rect, CAS=cas_rect, VSS=vss_rect, ring=outer)
+
     # ports
     script.label("IN", "metal7", in_rect.grow(-1.0), port=1, direction="input")
     script.label("OUT", "metal7", out_rect.grow(-1.0), port=2, direction="output")

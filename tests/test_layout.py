@@ -1,0 +1,107 @@
+import subprocess
+
+import klayout.db as kdb
+import pytest
+
+from saulen import build, design, gds, pdk
+
+ROOT = build.ROOT
+GDS = ROOT / "build" / "gds" / "gain_cell.gds"
+CUTS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
+        "TopVia1": (125, 0), "TopVia2": (133, 0)}
+
+# per tap for 11.5 mA: 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1, 10 mA per TopVia2
+TAP_CUTS = {"Via1": 29, "Via2": 29, "Via3": 29, "Via4": 29, "TopVia1": 9, "TopVia2": 2}
+
+
+@pytest.fixture(scope="module")
+def layout():
+    subprocess.run(["make", "-s", "build/gds/gain_cell.gds"], cwd=ROOT, check=True)
+    result = kdb.Layout()
+    result.read(str(GDS))
+    return result
+
+
+@pytest.fixture(scope="module")
+def regions():
+    return build.script_for("gain_cell").regions
+
+
+def cuts_inside(layout, cell, name, rect):
+    index = layout.find_layer(*CUTS[name])
+    if index is None:
+        return 0
+    box = kdb.Box(round(rect.x0 / layout.dbu), round(rect.y0 / layout.dbu),
+                  round(rect.x1 / layout.dbu), round(rect.y1 / layout.dbu))
+    region = kdb.Region(cell.begin_shapes_rec(index))
+    return (region & kdb.Region(box)).count()
+
+
+def test_tap_current_rule_by_hand():
+    # 11.5 mA over the ratings, rounded up, as the table above states
+    assert -(-11.5 // pdk.VIA_MA) == TAP_CUTS["Via1"]
+    assert -(-11.5 // pdk.TOPVIA1_MA) == TAP_CUTS["TopVia1"]
+    assert -(-11.5 // pdk.TOPVIA2_MA) == TAP_CUTS["TopVia2"]
+
+
+def test_out_stack_carries_a_tap_current(layout, regions):
+    top = layout.cell("gain_cell")
+    for name, least in TAP_CUTS.items():
+        found = cuts_inside(layout, top, name, regions["OUT"])
+        assert found >= least, f"OUT stack has {found} {name} cuts, needs {least}"
+
+
+def test_in_and_cas_stacks_reach_their_top_metal(layout, regions):
+    # IN and CAS carry base currents only, so one cut a level would do
+    top = layout.cell("gain_cell")
+    for port, names in (("IN", TAP_CUTS), ("CAS", list(TAP_CUTS)[:5])):
+        for name in names:
+            assert cuts_inside(layout, top, name, regions[port]) >= 1, f"{port} stack lacks {name}"
+
+
+def test_rppd_heads_hold_the_contacts_the_generator_counted(layout):
+    params = design.gain_cell(design.load())
+    expected = pdk.rppd_contacts_per_head(params["re_width_um"])
+    # hand count: (6.5 - 2 x 0.07 + 0.18) / (0.16 + 0.18) = 19.2, so 19 per head
+    assert expected == 19
+    resistors = [cell for cell in layout.each_cell() if cell.name.startswith("rppd")]
+    assert len(resistors) == 1
+    contacts = kdb.Region(resistors[0].shapes(layout.find_layer(*CUTS["Cont"]))).count()
+    assert contacts == 2 * expected
+    assert expected * pdk.CONTACT_MA >= params["branch_current_ma"]
+
+
+def test_every_rppd_carries_extblock_over_its_psd(layout):
+    block = layout.find_layer(*gds.LAYERS["EXTBlock"])
+    psd = layout.find_layer(*gds.LAYERS["pSD"])
+    for cell in layout.each_cell():
+        if cell.name.startswith("rppd"):
+            covered = kdb.Region(cell.shapes(block))
+            assert not covered.is_empty()
+            assert (kdb.Region(cell.shapes(psd)) - covered).is_empty()
+
+
+def test_guard_ring_encloses_every_device(layout, regions):
+    top = layout.cell("gain_cell")
+    ring = regions["ring"]
+    for instance in top.each_inst():
+        box = instance.bbox().to_dtype(layout.dbu)
+        assert ring.x0 < box.left and box.right < ring.x1, instance.cell.name
+        assert ring.y0 < box.bottom and box.top < ring.y1, instance.cell.name
+
+
+def test_extblock_fixup_refuses_bad_input(tmp_path):
+    with pytest.raises(RuntimeError):
+        gds.add_extblock(tmp_path / "absent.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(RuntimeError):
+        gds.add_extblock(garbled)
+
+    layout = kdb.Layout()
+    cell = layout.create_cell("rppd_bare")
+    cell.shapes(layout.layer(5, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+    bare = tmp_path / "bare.gds"
+    layout.write(str(bare))
+    with pytest.raises(ValueError):
+        gds.add_extblock(bare)
