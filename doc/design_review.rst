@@ -72,8 +72,10 @@ least 6 in finding 1 and nothing more.
      - The line ends and the extension are at least 7.6 um wide, tap via stacks are sized for
        11.5 mA, and the new current_density_margin row comes from our own current-density check
        in both operations.
-     - The electromigration bench and the current-density check, in a later issue that is not
-       assigned yet.
+     - The gain cell's OUT stack: a unit test counts its cuts in the built GDS against the
+       11.5 mA tap (29 Via1 to Via4, 9 TopVia1, 2 TopVia2). The lines and the
+       current_density_margin row come with the electromigration bench and the current-density
+       check, in a later issue that is not assigned yet.
    * - 7
      - The line model assumed air above TopMetal2, while Magic gives 31 to 49 % more capacitance,
        so the 30 % check would fail a correct design.
