@@ -13,12 +13,15 @@ VCAS CAS 0 {vdd - cas_drop}
 VTEE VCC TEE 0
 LTEE TEE OUT 1m
 CTEE OUT LOAD 1u
-VLOAD LOAD 0 0
-RLOAD LOAD 0 20
+VLOAD LOAD SENSE 0
+RLOAD SENSE 0 20
 
 * base bias and AC drive
 VBASE BASE 0 dc 1.1 ac 1
 VPROBE BASE IN 0
+
+* AC drive into OUT for the output admittance, off until the last run
+IOUT 0 OUT dc 0 ac 0
 
 .control
 
@@ -63,12 +66,23 @@ let vce_q2_v = v(out) - v(xdut.mid)
 echo "vce_q1_v = $&vce_q1_v"
 echo "vce_q2_v = $&vce_q2_v"
 
-* gm and input capacitance at 1 GHz
+* gm and input capacitance at 1 GHz, gm again at 50 GHz
 ac lin 1 1e9 1e9
 let gm_ms = 1e3 * mag(i(vload)) / mag(v(in))
 let cin_ff = 1e15 * imag(i(vprobe) / v(in)) / (2 * pi * 1e9)
 echo "gm_ms = $&gm_ms"
 echo "cin_ff = $&cin_ff"
+ac lin 1 50e9 50e9
+let gm_50g_ms = 1e3 * mag(i(vload)) / mag(v(in))
+echo "gm_50g_ms = $&gm_50g_ms"
+
+* output capacitance at 1 GHz, IN held by VBASE, the 20 ohm load taken out of Yout
+alter @vbase[acmag] = 0
+alter @iout[acmag] = 1
+ac lin 1 1e9 1e9
+let yout = 1 / v(out) - 1 / 20
+let cout_ff = 1e15 * imag(yout) / (2 * pi * 1e9)
+echo "cout_ff = $&cout_ff"
 .endc
 
 .end
