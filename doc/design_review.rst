@@ -131,15 +131,14 @@ model of the driver:
 - ideal VBB (1.212 V, which gives 9.96 mA per cell) and CAS sources, with the rated CAS taps
   1.9 V at the far end and 3.11 mV lower per unit of the line's drop toward the near end.
 
-Every figure below is at typical only. Each deck was run on its own in a folder under ``/tmp``,
-with ngspice-45 on one thread. For the three decks that use the kit, the PDK's ngspice
-``.spiceinit`` was copied beside the deck first. The command lines were::
+Every figure below is at typical only. The decks are those of commit 2ee9f66. Each was copied
+into an empty folder of its own, with the PDK's ngspice ``.spiceinit`` beside it, and run with
+ngspice-45 on one thread::
 
-   export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1
-   cd /tmp/saulen_case1 && ngspice -b self_bias_no_cell_current.sp
-   cd /tmp/saulen_case2 && ngspice -b self_bias_cas_taps.sp
-   cd /tmp/saulen_case3 && ngspice -b vterm_supply_inductance.sp
-   cd /tmp/saulen_case4 && ngspice -b self_bias_grounded_load.sp
+   PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b self_bias_no_cell_current.sp
+   PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b self_bias_cas_taps.sp
+   PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b vterm_supply_inductance.sp
+   PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b self_bias_grounded_load.sp
 
 All four cases hold for the plan as it stands, and none is fixed yet. The rules that follow from
 them are written into the driver40 design notes.
