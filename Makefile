@@ -13,7 +13,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
 PYSOURCES := $(wildcard saulen/*.py saulen/cells/*.py) designs/driver40.toml
 
-.PHONY: all install layouts netlists test check clean
+.PHONY: all install layouts netlists views test check clean
 
 all: install layouts netlists
 
@@ -35,6 +35,9 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  -o ../build/netlists -N $*.spice $*.sch
 	@test -s $@
 	@if grep -n 'IS MISSING' $@; then rm -f $@; echo "$@: a symbol was not found" >&2; exit 1; fi
+
+views: layouts
+	@for cell in $(LAYOUTS); do $(PYTHON) -m saulen.view build/gds/$$cell.gds doc/views/$$cell.png || exit 1; done
 
 test: all
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
