@@ -50,12 +50,17 @@ def _number(section, key, where, low=None, high=None, integer=False):
     return value
 
 
+def _table(design, where):
+    section = design.get(where)
+    if not isinstance(section, dict):
+        raise ParameterError(where, section, f"a [{where}] table")
+    return section
+
+
 def gain_cell(design):
     """Checked gain_cell parameters."""
     where = "gain_cell"
-    section = design.get(where)
-    if not isinstance(section, dict):
-        raise ParameterError(where, section, "a [gain_cell] table")
+    section = _table(design, where)
 
     low, high = pdk.NPN_NX_RANGE
     params = {
@@ -110,9 +115,7 @@ def gain_cell(design):
 
 def guard_ring(design):
     where = "guard_ring"
-    section = design.get(where)
-    if not isinstance(section, dict):
-        raise ParameterError(where, section, "a [guard_ring] table")
+    section = _table(design, where)
     return {
         "width_um": _number(section, "width_um", where, 0.5, 10.0),
         "clearance_max_um": _number(section, "clearance_max_um", where, 0.5, 50.0),
