@@ -11,7 +11,8 @@ CONFIG := signoff/driver40.toml
 
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
-PYSOURCES := $(wildcard saulen/*.py saulen/cells/*.py) designs/driver40.toml
+LAYOUT_SOURCES := $(filter-out saulen/view.py saulen/netlist.py,$(wildcard saulen/*.py saulen/cells/*.py)) \
+  designs/driver40.toml
 
 .PHONY: all install layouts netlists views test check clean
 
@@ -26,7 +27,7 @@ layouts: $(GDS)
 
 netlists: $(NETLISTS)
 
-build/gds/%.gds: $(PYSOURCES)
+build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m saulen.build $*
 
 build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

@@ -37,8 +37,8 @@ def cuts_inside(layout, cell, name, rect):
     return (region & kdb.Region(box)).count()
 
 
-def test_tap_current_rule_by_hand():
-    # 11.5 mA over the ratings, rounded up, as the table above states
+def test_tap_cut_counts_from_ratings():
+    # 11.5 mA over each cut's rating, rounded up, gives the table above
     assert -(-11.5 // pdk.VIA_MA) == TAP_CUTS["Via1"]
     assert -(-11.5 // pdk.TOPVIA1_MA) == TAP_CUTS["TopVia1"]
     assert -(-11.5 // pdk.TOPVIA2_MA) == TAP_CUTS["TopVia2"]
