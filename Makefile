@@ -5,8 +5,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-LAYOUTS := gain_cell
-SCHEMATICS := guard_ring gain_cell
+LAYOUTS := gain_cell finger_resistor termination
+SCHEMATICS := guard_ring gain_cell finger_resistor termination
 CONFIG := signoff/driver40.toml
 
 GDS := $(LAYOUTS:%=build/gds/%.gds)
@@ -14,7 +14,7 @@ NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
 LAYOUT_SOURCES := $(filter-out saulen/view.py saulen/netlist.py,$(wildcard saulen/*.py saulen/cells/*.py)) \
   designs/driver40.toml
 
-.PHONY: all install layouts netlists models views study study-check test check clean
+.PHONY: all install layouts netlists models views study study-check termination-study test check clean
 
 all: install layouts netlists models
 
@@ -30,12 +30,17 @@ netlists: $(NETLISTS)
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m saulen.build $*
 
+# blocks read their cells' built GDS
+build/gds/termination.gds: build/gds/finger_resistor.gds
+
 build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlists $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 	  -o ../build/netlists -N $*.spice $*.sch
 	@test -s $@
 	@if grep -n 'IS MISSING' $@; then rm -f $@; echo "$@: a symbol was not found" >&2; exit 1; fi
+
+build/netlists/termination.spice: xschem/finger_resistor.sch xschem/finger_resistor.sym
 
 models: build/models/driver40_lines.spice
 
@@ -49,6 +54,10 @@ views: layouts
 study: install netlists
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m saulen.studies.cell_count
+
+# reads the termination_dc figures of the last signoff run
+termination-study: install layouts
+	$(PYTHON) -m saulen.studies.termination
 
 study-check: install netlists
 	$(PYTHON) -m saulen.studies.cell_count --check

@@ -6,11 +6,17 @@ import sys
 from pathlib import Path
 
 from . import design, gds, magic, pdk
-from .cells import gain_cell
+from .cells import finger_resistor, gain_cell, termination
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-GENERATORS = {"gain_cell": gain_cell.build}
+GENERATORS = {
+    "gain_cell": lambda values: gain_cell.build(design.gain_cell(values), design.guard_ring(values),
+                                                BUILD / "devices"),
+    "finger_resistor": lambda values: finger_resistor.build(design.termination(values), design.guard_ring(values)),
+    "termination": lambda values: termination.build(design.termination(values), design.guard_ring(values),
+                                                    BUILD / "gds" / "finger_resistor.gds"),
+}
 
 
 def script_for(cell, design_path=design.DESIGN_FILE):
@@ -19,9 +25,7 @@ def script_for(cell, design_path=design.DESIGN_FILE):
     values = design.load(design_path)
     design.kit(values)
     pdk.pdk_root()
-    params = design.gain_cell(values)
-    ring = design.guard_ring(values)
-    return GENERATORS[cell](params, ring, BUILD / "devices")
+    return GENERATORS[cell](values)
 
 
 def run_magic(script, cell):

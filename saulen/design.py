@@ -77,11 +77,7 @@ def gain_cell(design):
     }
 
     # drawn sizes on the layout grid, so the schematic holds what Magic draws
-    for key in ("re_width_um", "re_length_um"):
-        steps = params[key] / pdk.LAYOUT_GRID_UM
-        if abs(steps - round(steps)) > 1e-6:
-            raise ParameterError(f"{where}.{key}", params[key],
-                                 f"a multiple of the {pdk.LAYOUT_GRID_UM:g} um layout grid")
+    _on_grid(params, ("re_width_um", "re_length_um"), where)
 
     # branch currents and contacts
     shared = params["cell_current_ma"] / params["re_branches"]
@@ -117,6 +113,53 @@ def gain_cell(design):
                              f"a size that gives cas_cap_pf = {params['cas_cap_pf']:g} within 5 % "
                              f"(it gives {cap_pf:.2f})")
     params["re_branch_ohm"] = branch
+    return params
+
+
+def _on_grid(params, keys, where):
+    for key in keys:
+        steps = params[key] / pdk.LAYOUT_GRID_UM
+        if abs(steps - round(steps)) > 1e-6:
+            raise ParameterError(f"{where}.{key}", params[key],
+                                 f"a multiple of the {pdk.LAYOUT_GRID_UM:g} um layout grid")
+
+
+def termination(design):
+    """Checked termination parameters: the fingers, their heads and the VTERM bus."""
+    where = "termination"
+    section = _table(design, where)
+    params = {
+        "fingers": _number(section, "fingers", where, 1, 20, integer=True),
+        "finger_ohm": _number(section, "finger_ohm", where, 1.0, 10000.0),
+        "finger_width_um": _number(section, "finger_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
+        "finger_length_um": _number(section, "finger_length_um", where, pdk.RPPD_MIN_LENGTH, 200.0),
+        "finger_pitch_um": _number(section, "finger_pitch_um", where, 5.0, 200.0),
+        "self_biased_ma": _number(section, "self_biased_ma", where, 1.0, 500.0),
+        "vterm_bus_width_um": _number(section, "vterm_bus_width_um", where, pdk.TOPMETAL2_MIN_WIDTH, 50.0),
+    }
+    _on_grid(params, ("finger_width_um", "finger_length_um"), where)
+
+    # each finger's share of the self-biased current, through its heads and body
+    share = params["self_biased_ma"] / params["fingers"]
+    needed = math.ceil(share / pdk.CONTACT_MA - 1e-9)
+    contacts = pdk.rppd_contacts_per_head(params["finger_width_um"])
+    if contacts < needed:
+        raise ParameterError(f"{where}.finger_width_um", params["finger_width_um"],
+                             f"wide enough for {needed} contacts per head ({share:.2f} mA at "
+                             f"{pdk.CONTACT_MA} mA each); it holds {contacts}")
+
+    drawn = pdk.rppd_ohm(params["finger_width_um"], params["finger_length_um"])
+    if abs(drawn - params["finger_ohm"]) > 0.01 * params["finger_ohm"]:
+        raise ParameterError(f"{where}.finger_length_um", params["finger_length_um"],
+                             f"a length that gives finger_ohm = {params['finger_ohm']:g} within 1 % "
+                             f"(it gives {drawn:.2f})")
+    floor = pdk.topmetal2_floor_um(params["self_biased_ma"])
+    if params["vterm_bus_width_um"] < floor - 1e-9:
+        raise ParameterError(f"{where}.vterm_bus_width_um", params["vterm_bus_width_um"],
+                             f"at least {floor:.3f} um for {params['self_biased_ma']:g} mA")
+    params["finger_share_ma"] = share
+    params["contacts_per_head"] = contacts
+    params["drawn_finger_ohm"] = drawn
     return params
 
 
@@ -160,7 +203,7 @@ def driver(design):
     """Checked line parameters of driver40: cell count, segment lengths and widths."""
     where = "driver"
     section = _table(design, where)
-    termination = _table(design, "termination")
+    fingers = termination(design)
     cells = _number(section, "cells", where, 1, 12, integer=True)
     params = {
         "cells": cells,
@@ -170,9 +213,9 @@ def driver(design):
         "extension_width_um": _number(section, "extension_width_um", where, 0.0, 100.0),
         "line_cell_current_ma": _number(section, "line_cell_current_ma", where, 0.1, 30.0),
         "output_widths_um": _widths(section, "output_widths_um", where, cells + 1),
-        "fingers": _number(termination, "fingers", "termination", 1, 20, integer=True),
-        "finger_ohm": _number(termination, "finger_ohm", "termination", 1.0, 10000.0),
-        "finger_pitch_um": _number(termination, "finger_pitch_um", "termination", 5.0, 200.0),
+        "fingers": fingers["fingers"],
+        "finger_ohm": fingers["finger_ohm"],
+        "finger_pitch_um": fingers["finger_pitch_um"],
     }
 
     current = params["line_cell_current_ma"]

@@ -68,7 +68,9 @@ def add_extblock(path, prefix="rppd"):
         region = kdb.Region(cell.shapes(psd)) if psd is not None else kdb.Region()
         if region.is_empty():
             raise ValueError(f"{path}: {cell.name} has no pSD to cover")
-        cell.shapes(block).insert(region)
+        # a cell read back from a built GDS has its cover already
+        if not (region - kdb.Region(cell.shapes(block))).is_empty():
+            cell.shapes(block).insert(region)
         touched += 1
     layout.write(str(path))
     return touched

@@ -250,3 +250,48 @@ def check_guard_ring(netlist_path, design_path):
         if device.nodes[:1] != ["VSS"]:
             mismatches.append(f"{device.name} (line {device.line}) is not tied to VSS")
     return mismatches
+
+
+FINGER_RESISTOR_PORTS = ["LINE", "SUPPLY", "VSS"]
+
+
+def check_finger_resistor(netlist_path, design_path):
+    """Differences between the finger_resistor netlist and [termination] of the design file."""
+    design = _load_design(design_path)["termination"]
+    cell = read_subcircuit(netlist_path, "finger_resistor")
+    mismatches = _ports(cell, FINGER_RESISTOR_PORTS)
+
+    resistors = cell.of_model("rppd")
+    if len(cell.devices) != 1 or _count(resistors) != 1:
+        mismatches.append(f"{len(cell.devices)} devices with {_count(resistors)} rppd, the finger is one rppd")
+    for device in resistors:
+        mismatches += _size(device, design, "termination", "finger_width_um", "finger_length_um")
+        if device.nodes != FINGER_RESISTOR_PORTS:
+            mismatches.append(f"{device.name} (line {device.line}) runs {' '.join(device.nodes)}, "
+                              f"not LINE to SUPPLY over VSS")
+        if device.params.get("b", 0) != 0:
+            mismatches.append(f"{device.name} (line {device.line}) is bent (b = {device.params['b']:g})")
+    return mismatches
+
+
+def check_termination(netlist_path, design_path):
+    """Differences between the termination netlist and [termination] of the design file."""
+    design = _load_design(design_path)["termination"]
+    fingers = design["fingers"]
+    taps = [f"T{index + 1}" for index in range(fingers)]
+    cell = read_subcircuit(netlist_path, "termination")
+    mismatches = _ports(cell, taps + ["VTERM", "VSS"])
+
+    placed = cell.of_model("finger_resistor")
+    if len(placed) != fingers or len(cell.devices) != fingers:
+        mismatches.append(f"{len(cell.devices)} devices with {len(placed)} finger_resistor, "
+                          f"termination.fingers is {fingers}")
+    lines = sorted(device.nodes[0] for device in placed)
+    if lines != sorted(taps):
+        mismatches.append(f"fingers hang off {' '.join(lines)}, expected one on each of {' '.join(taps)}")
+    for device in placed:
+        if device.nodes[1:] != ["VTERM", "VSS"]:
+            mismatches.append(f"{device.name} (line {device.line}) returns to {' '.join(device.nodes[1:])}, "
+                              f"not VTERM over VSS")
+    mismatches += check_finger_resistor(netlist_path, design_path)
+    return mismatches

@@ -15,6 +15,18 @@ METAL_MA_PER_UM = 2.0
 TOPMETAL1_MA_PER_UM = 15.0
 TOPMETAL2_MA_PER_UM = 16.0
 
+# SG13G2 Process Specification, section 2.14, targets (ohm per cut)
+CONTACT_PPLY_OHM = 15.0
+VIA_OHM = 9.0
+TOPVIA1_OHM = 2.2
+TOPVIA2_OHM = 1.1
+
+# SG13G2 Process Specification, section 2.8, and the kit's rppd model
+RPPD_TC1 = 170e-6
+RPPD_TC2 = 0.4e-6
+RPPD_HEAD_TC1 = -950e-6
+RPPD_SHEET_CORNERS = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+
 # SG13G2 Process Specification, section 2.13, and Layout Rules, TopMetal2 (um)
 TOPMETAL2_MIN_WIDTH = 2.0
 TOPMETAL2_WIDTH_LOSS = 0.34    # largest drawn-to-printed loss

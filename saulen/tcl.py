@@ -87,17 +87,17 @@ class Script:
         self.paint(layer, Rect(outer.x0, inner.y0, inner.x0, inner.y1))
         self.paint(layer, Rect(inner.x1, inner.y0, outer.x1, inner.y1))
 
-    def stack(self, rect, top):
-        """Metal plates from Metal1 up to METALS[top] over rect, joined by via arrays.
+    def stack(self, rect, top, bottom=0):
+        """Metal plates from METALS[bottom] up to METALS[top] over rect, joined by via arrays.
 
         Magic fills each via tile with as many cuts as its rules allow, so the tiles are
         inset from the plates by at least the top metal's enclosure.
         """
-        if not 1 <= top < len(METALS):
-            raise ValueError(f"stack top {top} is not a metal above Metal1")
-        for level in range(top + 1):
+        if not 0 <= bottom < top < len(METALS):
+            raise ValueError(f"stack from metal {bottom + 1} to metal {top + 1} is not a stack of metals")
+        for level in range(bottom, top + 1):
             self.paint(METALS[level], rect)
-        for level in range(top):
+        for level in range(bottom, top):
             inset = 0.1 if level < 4 else (0.6 if level == 4 else 0.8)
             self.paint(VIAS[level], rect.grow(-inset))
 

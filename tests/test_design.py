@@ -204,7 +204,7 @@ def test_missing_bias_table(values):
         design.bias(values)
 
 
-@pytest.mark.parametrize("key, value, ok", [("re_length_um", 0.957, False), ("re_length_um", 0.955, True),
+@pytest.mark.parametrize("key, value, ok", [("re_length_um", 1.027, False), ("re_length_um", 1.025, True),
                                             ("re_width_um", 6.502, False)])
 def test_rppd_sizes_on_the_layout_grid(values, key, value, ok):
     values["gain_cell"][key] = value
@@ -212,3 +212,89 @@ def test_rppd_sizes_on_the_layout_grid(values, key, value, ok):
         design.gain_cell(values)
     else:
         rejected(values, key)
+
+
+# termination
+
+def finger(values, width):
+    """Finger width with the length that keeps finger_ohm on target."""
+    changed = copy.deepcopy(values)
+    section = changed["termination"]
+    section["finger_width_um"] = width
+    body = section["finger_ohm"] - 2 * pdk.RPPD_HEAD_OHM_M / (width * 1e-6)
+    section["finger_length_um"] = round(body * (width + 0.006) / pdk.RPPD_SHEET_OHM / 0.005) * 0.005
+    return changed
+
+
+def test_committed_termination_passes(values):
+    params = design.termination(values)
+    # 100 mA over six fingers is 16.7 mA, which needs 56 contacts at 0.3 mA
+    assert params["contacts_per_head"] == 56
+    assert params["finger_share_ma"] == pytest.approx(100 / 6)
+    assert params["drawn_finger_ohm"] / params["fingers"] == pytest.approx(45.65, abs=0.05)
+
+
+@pytest.mark.parametrize("width, ok", [(18.995, False), (19.0, True)])
+def test_finger_contacts_for_the_self_biased_share(values, width, ok):
+    # (19.0 - 2 x 0.07 + 0.18) / 0.34 = 56.0 contacts, and 5 nm less holds 55
+    changed = finger(values, width)
+    if ok:
+        assert design.termination(changed)["contacts_per_head"] == 56
+    else:
+        with pytest.raises(design.ParameterError, match="termination.finger_width_um.*56 contacts.*holds 55"):
+            design.termination(changed)
+
+
+def test_seven_fingers_need_fewer_contacts(values):
+    changed = finger(values, 17.0)
+    changed["termination"]["fingers"] = 7
+    assert design.termination(changed)["contacts_per_head"] >= 49
+
+
+# finger_ohm is drawn times scale, so the error against it is (scale - 1) / scale
+@pytest.mark.parametrize("scale, ok", [(1.0100, True), (1.0103, False), (0.9901, True), (0.9899, False)])
+def test_drawn_finger_must_match_its_target(values, scale, ok):
+    drawn = pdk.rppd_ohm(values["termination"]["finger_width_um"], values["termination"]["finger_length_um"])
+    values["termination"]["finger_ohm"] = drawn * scale
+    if ok:
+        design.termination(values)
+    else:
+        with pytest.raises(design.ParameterError, match="termination.finger_length_um"):
+            design.termination(values)
+
+
+@pytest.mark.parametrize("width, ok", [(6.585, False), (6.59, True)])
+def test_vterm_bus_carries_the_self_biased_current(values, width, ok):
+    # 100 mA at 16 mA/um plus 0.34 um of width loss is 6.59 um
+    values["termination"]["vterm_bus_width_um"] = width
+    if ok:
+        design.termination(values)
+    else:
+        with pytest.raises(design.ParameterError, match="vterm_bus_width_um.*6.590"):
+            design.termination(values)
+
+
+@pytest.mark.parametrize("key, value", [("finger_length_um", 19.963), ("finger_width_um", 19.202)])
+def test_finger_sizes_on_the_layout_grid(values, key, value):
+    values["termination"][key] = value
+    with pytest.raises(design.ParameterError, match=f"termination.{key}.*grid"):
+        design.termination(values)
+
+
+@pytest.mark.parametrize("key", ["fingers", "finger_width_um", "self_biased_ma", "vterm_bus_width_um"])
+def test_termination_missing_key(values, key):
+    del values["termination"][key]
+    with pytest.raises(design.ParameterError, match=f"termination.{key}"):
+        design.termination(values)
+
+
+def test_finger_rings_must_fit_the_pitch(values, tmp_path, monkeypatch):
+    # the finger's ring is 23.16 um wide, and rings must stay 0.5 um apart
+    calls = []
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: calls.append(args))
+    values["termination"]["finger_pitch_um"] = 23.65
+    with pytest.raises(design.ParameterError, match="termination.finger_pitch_um"):
+        build.script_for("termination", write(tmp_path, values))
+    values["termination"]["finger_pitch_um"] = 23.7
+    build.script_for("termination", write(tmp_path, values))
+    assert calls == []

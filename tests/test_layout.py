@@ -105,3 +105,43 @@ def test_extblock_fixup_refuses_bad_input(tmp_path):
     layout.write(str(bare))
     with pytest.raises(ValueError):
         gds.add_extblock(bare)
+
+
+# termination
+
+@pytest.fixture(scope="module")
+def termination_layout():
+    subprocess.run(["make", "-s", "build/gds/termination.gds"], cwd=ROOT, check=True)
+    result = kdb.Layout()
+    result.read(str(ROOT / "build" / "gds" / "termination.gds"))
+    return result
+
+
+def test_taps_stay_apart_and_every_finger_reaches_the_bus(termination_layout):
+    # TopMetal2 is one comb (bus, straps, SUPPLY plates) and one plate per tap
+    layout = termination_layout
+    params = design.termination(design.load())
+    metal = kdb.Region(layout.cell("termination").begin_shapes_rec(layout.find_layer(*gds.LAYERS["TopMetal2"])))
+    pieces = sorted(metal.merged().each(), key=lambda polygon: polygon.area())
+    assert len(pieces) == params["fingers"] + 1
+    comb = pieces[-1]
+    regions = build.script_for("termination").regions
+    for index in range(params["fingers"]):
+        tap = regions[f"T{index + 1}"]
+        centre = kdb.Point(round((tap.x0 + tap.x1) / 2 / layout.dbu), round((tap.y0 + tap.y1) / 2 / layout.dbu))
+        assert not comb.inside(centre), f"T{index + 1} touches the VTERM comb"
+    supply = build.script_for("finger_resistor").regions["SUPPLY"]
+    for index in range(params["fingers"]):
+        x = (supply.x0 + supply.x1) / 2 + index * params["finger_pitch_um"]
+        y = (supply.y0 + supply.y1) / 2
+        assert comb.inside(kdb.Point(round(x / layout.dbu), round(y / layout.dbu))), f"finger {index + 1} is open"
+
+
+def test_finger_rppd_carries_extblock_once(termination_layout):
+    layout = termination_layout
+    block = layout.find_layer(*gds.LAYERS["EXTBlock"])
+    psd = layout.find_layer(*gds.LAYERS["pSD"])
+    resistors = [cell for cell in layout.each_cell() if cell.name.startswith("rppd")]
+    assert len(resistors) == 1
+    assert resistors[0].shapes(block).size() == 1
+    assert (kdb.Region(resistors[0].shapes(psd)) - kdb.Region(resistors[0].shapes(block))).is_empty()

@@ -3,12 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from saulen.netlist import check_gain_cell, check_guard_ring, parse_value, read_subcircuit
+from saulen.netlist import (check_finger_resistor, check_gain_cell, check_guard_ring, check_termination,
+                            parse_value, read_subcircuit)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "designs" / "driver40.toml"
 CASE_DESIGN = CASES / "design_nx6_re30.toml"
+TERMINATION_DESIGN = CASES / "design_termination.toml"
 NETLISTS = ROOT / "build" / "netlists"
 
 
@@ -29,6 +31,14 @@ def test_gain_cell_matches_design(netlists):
 
 def test_guard_ring_matches_design(netlists):
     assert check_guard_ring(netlists / "guard_ring.spice", DESIGN) == []
+
+
+def test_finger_resistor_matches_design(netlists):
+    assert check_finger_resistor(netlists / "finger_resistor.spice", DESIGN) == []
+
+
+def test_termination_matches_design(netlists):
+    assert check_termination(netlists / "termination.spice", DESIGN) == []
 
 
 def test_gain_cell_devices(netlists):
@@ -136,3 +146,38 @@ def test_model_include_raises(tmp_path):
     path.write_text(".lib cornerHBT.lib hbt_typ\n.subckt guard_ring VSS\n.ends\n")
     with pytest.raises(ValueError, match=r"netlist_include\.spice:1: unexpected control card"):
         read_subcircuit(path, "guard_ring")
+
+
+# termination cases
+
+def test_termination_case_passes():
+    assert check_termination(CASES / "termination_good.spice", TERMINATION_DESIGN) == []
+
+
+@pytest.mark.parametrize("case, words", [
+    ("termination_five_fingers.spice", ["5 finger_resistor", "hang off T1 T2 T4 T5 T6"]),
+    ("termination_two_on_t2.spice", ["hang off T1 T2 T2 T4 T5 T6"]),
+    ("termination_finger_to_vss.spice", ["XF5", "returns to VSS VSS"]),
+    ("termination_finger_long.spice", ["XR1", "l = 19.975 um"]),
+    ("termination_finger_reversed.spice", ["XR1", "runs SUPPLY LINE VSS"]),
+])
+def test_termination_cases_fail(case, words):
+    mismatches = check_termination(CASES / case, TERMINATION_DESIGN)
+    expected = 2 if case == "termination_five_fingers.spice" else 1
+    assert len(mismatches) == expected, mismatches
+    text = " | ".join(mismatches)
+    for word in words:
+        assert word in text
+
+
+def test_termination_garbled_line_raises():
+    with pytest.raises(ValueError, match=r"termination_garbled\.spice:6: .*w=19,2u"):
+        check_termination(CASES / "termination_garbled.spice", TERMINATION_DESIGN)
+
+
+def test_termination_finger_count_from_design(tmp_path):
+    design = tmp_path / "design.toml"
+    design.write_text(TERMINATION_DESIGN.read_text().replace("fingers = 6", "fingers = 5"))
+    mismatches = check_termination(CASES / "termination_good.spice", design)
+    assert any("design order is T1 T2 T3 T4 T5 VTERM VSS" in text for text in mismatches)
+    assert any("termination.fingers is 5" in text for text in mismatches)

@@ -285,14 +285,14 @@ def test_study_floors_use_the_design_file_current():
 
 def committed_row():
     return {"nx": "8", "re_ohm": "24.51", "input_segment_um": "159.6", "output_segment_um": "215.2",
-            "extension_width_um": "10.1", "cas_drop_v": "0.46",
+            "extension_width_um": "10.1", "cas_drop_v": "0.46", "finger_ohm": "273.9",
             "output_widths_um": "10.1 9.4 8.7 7.95 7.25 7.95 8.7 9.4 10.1"}
 
 
 def design_like(**changed):
     values = dict(cells=8, nx=8, re_ohm=24.51, input_segment_um=159.6, output_segment_um=215.2,
                   output_widths_um=(10.1, 9.4, 8.7, 7.95, 7.25, 7.95, 8.7, 9.4, 10.1),
-                  extension_width_um=10.1, cas_drop_v=0.46)
+                  extension_width_um=10.1, cas_drop_v=0.46, finger_ohm=273.9)
     values.update(changed)
     return driver_sim.Point(**values)
 
@@ -301,6 +301,7 @@ def design_like(**changed):
     ({}, 0), ({"re_ohm": 24.52}, 1), ({"nx": 6}, 1), ({"cas_drop_v": 0.5}, 1),
     ({"output_widths_um": (10.1, 9.4, 8.7, 7.95, 7.3, 7.95, 8.7, 9.4, 10.1)}, 1),
     ({"output_widths_um": (10.1,) * 8}, 1), ({"input_segment_um": 160.0, "output_segment_um": 215.0}, 2),
+    ({"finger_ohm": 248.4}, 1),
 ])
 def test_design_must_be_the_committed_optimum(changed, problems):
     assert len(cell_count.mismatches(committed_row(), design_like(**changed))) == problems

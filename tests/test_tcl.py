@@ -49,6 +49,16 @@ def test_stack_paints_every_metal_and_via_up_to_the_top():
         script.stack(Rect(0, 0, 4, 4), 0)
 
 
+def test_stack_from_metal2_skips_metal1_and_via1():
+    script = Script("cell")
+    script.stack(Rect(0, 0, 4, 4), 6, bottom=1)
+    painted = [line.split()[1] for line in script.lines if line.startswith("paint")]
+    assert painted == [f"metal{n}" for n in range(2, 8)] + [f"via{n}" for n in range(2, 7)]
+    for bottom in (6, 7, -1):
+        with pytest.raises(ValueError):
+            script.stack(Rect(0, 0, 4, 4), 6, bottom=bottom)
+
+
 def test_place_puts_the_origin_not_the_corner():
     script = Script("cell")
     script.place("npn", "Q1", 1.5, -2)

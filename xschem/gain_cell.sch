@@ -43,7 +43,7 @@ Nx=8
 }
 C {sg13g2_pr/rppd.sym} 380 160 0 0 {name=R1
 w=6.5e-6
-l=0.96e-6
+l=1.03e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -52,7 +52,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 540 160 0 0 {name=R2
 w=6.5e-6
-l=0.96e-6
+l=1.03e-6
 model=rppd
 body=VSS
 spiceprefix=X

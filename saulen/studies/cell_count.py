@@ -8,6 +8,7 @@ seed, so the table does not depend on the number of workers.
 
 import argparse
 import csv
+import functools
 import math
 import os
 import sys
@@ -53,7 +54,7 @@ GAIN_CHECK_DB = 0.2
 BANDWIDTH_CHECK = 0.02
 
 COLUMNS = ["cells", "nx", "emitter_um", "re_ohm", "input_segment_um", "output_segment_um",
-           "width_extra_um", "output_widths_um", "extension_width_um", "cas_drop_v", "gain_db",
+           "width_extra_um", "output_widths_um", "extension_width_um", "cas_drop_v", "finger_ohm", "gain_db",
            "bandwidth_ghz", "bandwidth_slow_hot_res_high_ghz", "bandwidth_slow_hot_res_low_ghz",
            "thd_slow_hot_res_high_pct", "thd_slow_hot_res_low_pct", "peak_emitter_ma", "thd_least_pct",
            "vce_q2_least_v", "vce_q1_least_v", "s11_db", "meets", "ac_runs", "thd_runs"]
@@ -78,11 +79,19 @@ def widths(cells, extra, cell_current_ma):
     return tuple(math.ceil((floor + extra) * 20 - 1e-9) / 20 for floor in floors)
 
 
+@functools.lru_cache(maxsize=1)
+def termination():
+    """The drawn termination of the design file, which every candidate shares."""
+    values = design.termination(design.load())
+    return {"fingers": values["fingers"], "finger_ohm": values["finger_ohm"],
+            "finger_pitch_um": values["finger_pitch_um"]}
+
+
 def make_point(cells, nx, re_ohm, input_um, output_um, extra, drop=CAS_DROP_V):
     output = widths(cells, extra, LINE_CELL_CURRENT_MA)
     return Point(cells=cells, nx=nx, re_ohm=round(re_ohm, 2), input_segment_um=round(input_um, 1),
                  output_segment_um=round(output_um, 1), output_widths_um=output,
-                 extension_width_um=max(output[0], output[-1]), cas_drop_v=drop)
+                 extension_width_um=max(output[0], output[-1]), cas_drop_v=drop, **termination())
 
 
 # evaluations
@@ -360,6 +369,7 @@ def row(record, counts):
         "output_segment_um": point.output_segment_um, "width_extra_um": _extra(point),
         "output_widths_um": " ".join(f"{width:g}" for width in point.output_widths_um),
         "extension_width_um": point.extension_width_um, "cas_drop_v": point.cas_drop_v,
+        "finger_ohm": point.finger_ohm,
         "gain_db": round(record["ac"]["gain_db"], 3),
         "bandwidth_ghz": round(float(record["ac"]["bandwidth_ghz"]), 2),
         "bandwidth_slow_hot_res_high_ghz": round(float(hot["slow_hot_res_high"]["bandwidth_ghz"]), 2),
@@ -429,7 +439,8 @@ def mismatches(committed, point):
     found = []
     for column, value in [("nx", point.nx), ("re_ohm", point.re_ohm), ("input_segment_um", point.input_segment_um),
                           ("output_segment_um", point.output_segment_um),
-                          ("extension_width_um", point.extension_width_um), ("cas_drop_v", point.cas_drop_v)]:
+                          ("extension_width_um", point.extension_width_um), ("cas_drop_v", point.cas_drop_v),
+                          ("finger_ohm", point.finger_ohm)]:
         if abs(float(committed[column]) - value) > 1e-6:
             found.append(f"{column} is {value:g} in the design file and {committed[column]} in the table")
     table = [float(width) for width in committed["output_widths_um"].split()]

@@ -57,8 +57,8 @@ class Point:
     output_widths_um: tuple
     input_width_um: float = 2.0
     extension_width_um: float = 7.55
-    fingers: int = 6
-    finger_ohm: float = 248.4
+    fingers: int = 6               # the study takes the termination from the design file
+    finger_ohm: float = 273.9
     finger_pitch_um: float = 25.0
     cell_current_ma: float = 10.0
     re_branches: int = 2
