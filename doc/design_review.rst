@@ -12,8 +12,9 @@ the limits and mode changes, and the budgets in turn. Every one of its ten findi
 the Saulen architecture, and no limit was eased. Most of the tests that hold these fixes come with
 parts that are not built yet, so the last column names the issue and part that brings each one.
 
-The parts built so far are the gain cell with its own bench, the line model with its ladders, and
-the cell-count study. The gain cell layout is drawn with the Nx of the design file, and the
+The parts built so far are the gain cell with its own bench, the line model with its ladders, the
+cell-count study, and the termination with its termination_dc bench, the open_finger fault and
+the termination study. The gain cell layout is drawn with the Nx of the design file, and the
 gain_cell bench prints the cell's transconductance at 1 and 50 GHz, the quiescent VCE of Q1 and
 Q2 with ideal bias, and the input and output capacitance at all five corners.
 
@@ -66,8 +67,11 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
      - high
      - The termination returns to its own port, VTERM, which is tied to VCC in rated operation
        and raised alone in self-biased operation.
-     - An operating_point run in self-biased operation (issue 5), recorded in the datasheet once
-       it is written.
+     - The termination side is built: every finger returns to the VTERM port and not to VCC,
+       held by ``tests/test_schematic.py::test_termination_matches_design`` and by lvs of
+       ``termination`` in ``signoff run``, and the termination_dc bench measures to VTERM (see
+       the Termination datasheet). The operating_point run in self-biased operation comes with
+       the bias generator (issue 5).
    * - 6
      - A 6.3 um output line is 14 % over its current rating at the upper edge of the
        cell_current row.
@@ -76,7 +80,13 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
        11.5 mA, and the new current_density_margin row comes from our own current-density check
        in both operations.
      - The gain cell's OUT stack: a unit test counts its cuts in the built GDS against the
-       11.5 mA tap (29 Via1 to Via4, 9 TopVia1, 2 TopVia2). The line widths:
+       11.5 mA tap (29 Via1 to Via4, 9 TopVia1, 2 TopVia2). The termination fingers:
+       ``design.termination`` refuses a finger whose heads hold fewer contacts than one sixth of
+       100 mA needs (``tests/test_design.py::test_finger_contacts_for_the_self_biased_share``,
+       56 at 19.0 um, 55 at 18.995 um), and
+       ``tests/test_termination_study.py::test_built_finger_stacks_carry_the_self_biased_share``
+       counts every level of both stacks in the built GDS (56 contacts, 47 Via1, 312 Via2 to
+       Via4, 63 TopVia1, 8 TopVia2, least margin 1.01 on the contacts). The line widths:
        ``design.driver`` refuses any segment narrower than its larger DC current needs at
        16 mA/um plus 0.34 um, tested by ``tests/test_lines.py::test_narrow_output_width``, and
        the floors are set at the cell_current row's upper limit

@@ -20,7 +20,9 @@ Each run simulates a whole driver at schematic level, one ngspice process per ru
   ``--schematic`` at commit dc54462, when the cell had Nx = 6.
 - The input line (2.0 um) and the output line (tapered) as ladders from the line model, with half
   segments at both ends. The output line's near end continues as a five-pitch extension of 25 um
-  pitches carrying six 248.4 ohm fingers to VTERM (ideal resistors, 41.4 ohm in parallel).
+  pitches carrying the design file's six 273.9 ohm fingers to VTERM (ideal resistors, 45.65 ohm
+  in parallel). The drawn termination's stacks, extension and bus add about 0.3 ohm, which the
+  study leaves out (see the Termination study).
 - A 50 ohm source behind a DC block, the input line's end at 50 ohm to VBB, and the 40 ohm load
   behind a bias tee that holds OUT at VCC. VTERM is tied to VCC (rated operation).
 - An ideal bias. VBB is stepped until the mean cell current is 10 mA at each corner. Each CAS tap
@@ -66,7 +68,7 @@ gain_cell_cout row.
 Results
 -------
 
-.. list-table:: Optimum for each N (``doc/studies/cell_count.csv``, ``make study`` at commit 4bd0ee4)
+.. list-table:: Optimum for each N (``doc/studies/cell_count.csv``, study sources of commit 14e6be2)
    :header-rows: 1
 
    * - N
@@ -107,150 +109,151 @@ Results
      - no: no transient levels to 2.0 Vpp
    * - 3
      - 9
-     - 5.19
+     - 5.72
      - 157.2 / 226.4
      - 10.0
      - 0.58
-     - 35.34
-     - 27.26 / 26.93
-     - 19.455 / 19.476
-     - 19.476
-     - 3.544
+     - 32.28
+     - 26.03 / 25.75
+     - 17.924 / 17.942
+     - 17.942
+     - 3.411
      - no
    * - 4
      - 8
-     - 8.65
-     - 148.2 / 253.7
+     - 9.34
+     - 150.9 / 248.8
      - 10.0
      - 0.58
-     - 67.73
-     - 28.57 / 27.55
-     - 10.605 / 10.75
-     - 10.75
-     - 3.117
+     - 63.62
+     - 25.55 / 24.8
+     - 9.45 / 9.619
+     - 9.619
+     - 3.018
      - no
    * - 5
      - 8
-     - 12.62
+     - 13.54
      - 204.5 / 268.4
      - 10.0
      - 0.58
-     - 73.13
-     - 46.05 / 43.48
-     - 5.872 / 6.128
-     - 6.128
-     - 2.711
+     - 64.47
+     - 42.43 / 38.45
+     - 5.214 / 5.481
+     - 5.481
+     - 2.637
      - no
    * - 6
      - 8
-     - 16.58
+     - 17.68
      - 208.6 / 342.7
      - 10.0
      - 0.58
-     - 83.49
-     - 48.21 / 45.01
-     - 3.729 / 3.968
-     - 3.968
-     - 2.447
+     - 75.08
+     - 42.65 / 40.5
+     - 3.409 / 3.612
+     - 3.612
+     - 2.391
      - no
    * - 7
      - 8
-     - 20.57
-     - 98.5 / 155.1
+     - 21.85
+     - 131.4 / 206.9
      - 2.0
      - 0.52
-     - 61.2
-     - 23.42 / 21.88
-     - 2.855 / 2.998
-     - 2.844
-     - 2.221
+     - 78.72
+     - 43.45 / 40.86
+     - 2.931 / 2.907
+     - 2.641
+     - 2.186
      - yes
    * - 8
      - 8
-     - 24.51
-     - 159.6 / 215.2
-     - 4.0
+     - 25.93
+     - 239.5 / 322.2
+     - 10.0
      - 0.46
-     - 78.6
-     - 43.82 / 40.75
-     - 2.95 / 2.912
-     - 2.483
-     - 2.128
+     - 73.45
+     - 36.68 / 34.25
+     - 2.948 / 2.824
+     - 2.468
+     - 2.13
      - yes
    * - 9
      - 8
-     - 28.45
-     - 157.7 / 214.9
-     - 7.0
+     - 30.09
+     - 177.4 / 219.5
+     - 10.0
      - 0.46
-     - 66.27
-     - 34.79 / 32.85
-     - 2.88 / 2.634
-     - 2.717
-     - 2.035
+     - 43.98
+     - 17.18 / 16.35
+     - 2.787 / 2.52
+     - 2.7
+     - 2.012
      - yes
    * - 10
      - 8
-     - 32.2
-     - 144.9 / 191.9
+     - 34.08
+     - 118.0 / 156.0
      - 10.0
      - 0.46
-     - 41.28
-     - 15.42 / 14.94
-     - 2.993 / 2.488
-     - 2.615
-     - 1.956
+     - 15.87
+     - 12.73 / 12.52
+     - 2.889 / 2.403
+     - 2.709
+     - 1.913
      - yes
    * - 11
      - 8
-     - 36.15
-     - 140.9 / 156.4
+     - 38.12
+     - 167.4 / 189.0
      - 10.0
      - 0.4
-     - 35.37
-     - 13.41 / 13.1
-     - 3.449 / 3.063
-     - 3.449
-     - 1.894
+     - 34.01
+     - 12.79 / 12.61
+     - 4.065 / 3.26
+     - 4.065
+     - 1.876
      - no
    * - 12
      - 8
-     - 40.14
+     - 42.34
      - 102.4 / 122.7
      - 10.0
      - 0.4
-     - 13.83
-     - 11.21 / 11.12
-     - 3.727 / 3.071
-     - 3.727
-     - 1.825
+     - 12.78
+     - 10.54 / 10.52
+     - 4.122 / 3.147
+     - 4.122
+     - 1.799
      - no
 
 .. image:: cell_count.png
 
-With one cell the gain stops at 10.3 dB even with Re at 0.5 ohm, so N = 1 has no row. At N = 2
+With one cell the gain stops at 10.7 dB even with Re at 0.5 ohm, so N = 1 has no row. At N = 2
 no transient levels to 2.0 Vpp at the load (the cells clip first), so N = 2 has no row either.
 From N = 3 to 6 no candidate meets the THD limit. Each cell must swing about 50 / N mA of its
-10 mA, so at N = 5 the least THD is 6.1 % and at N = 6 it is 4.0 %, and at N = 3 and 4 the peak
-current also passes 3 mA per emitter. N = 7 to 10 meet the limit, and N = 11 and 12 miss it again (3.4
-and 3.7 %). There Re grows to 36 and 40 ohm, and its drop takes headroom from Q1 (least Q1 VCE
-0.63 and 0.59 V, against 0.67 V at N = 8).
+10 mA, so at N = 5 the least THD is 5.5 % and at N = 6 it is 3.6 %, and at N = 3 and 4 the peak
+current also passes 3 mA per emitter. N = 7 to 10 meet the limit, and N = 11 and 12 miss it again
+(4.1 % each). There Re grows to 38 and 42 ohm, and its drop takes headroom from Q1 (least Q1 VCE
+0.59 and 0.57 V, against 0.66 V at N = 8).
 
 The limit, not the lines, sets the band. Without it the widest band of any candidate falls with
-N, from 111 GHz at N = 4 to 102 GHz at N = 8 and 79 GHz at N = 12, all at the floor widths and,
-from N = 7 on, with Nx = 6 (their THD, where it was simulated, is 6 to 28 %). To meet 3 % the
+N, from 111 GHz at N = 4 to 99 GHz at N = 8 and 69 GHz at N = 12, all at or near the floor widths
+and, from N = 7 on, with Nx = 6 (their THD, where it was simulated, is 6 to 26 %). To meet 3 % the
 output line must be widened, because each
 cell's CAS tap follows its output tap, so the line's DC drop comes out of Q1's VCE. At the
 slow-hot corners that drop is largest (14.5 mohm/sq at 85 C) and VCC is 2.375 V. Wider lines have
 a lower impedance than the 40 ohm terminations, so S21 sags above the frequencies where the
-terminations set the gain. For the chosen driver it falls 1.2 dB from 1 to 20 GHz at typical and
-then flattens (trial below), and the 3 dB point moves down with the sag.
+terminations set the gain. For the optimum of the first run (commit 432b30e) it fell 1.2 dB from
+1 to 20 GHz at typical and then flattened (trial below), and the 3 dB point moves down with the
+sag.
 
 Against the paper's Fig. 3 the trends agree in part. As in the paper, the segment length falls
 with N (from about 250 um of output segment at N = 4 to 120 um at N = 12) while the whole output
-line grows from about 1.0 mm at N = 4 to between 1.5 and 2.1 mm from N = 6 on, Re grows about linearly with N (32.2 ohm at N = 10 against the paper's 35 ohm
-before extraction), and the emitter length does not shrink with N (Nx = 8, 7.2 um, from N = 4 on).
-The band does not plateau at ten cells as it does in the paper. Ours peaks at N = 8 under the THD
+line grows from about 1.0 mm at N = 4 to between 1.4 and 2.6 mm from N = 6 on, Re grows about
+linearly with N (34.1 ohm at N = 10 against the paper's 35 ohm before extraction), and the emitter length does not shrink with N (Nx = 8, 7.2 um, from N = 4 on).
+The band does not plateau at ten cells as it does in the paper. Ours peaks at N = 7 under the THD
 limit and falls with N without it. We have not separated the causes, but two differ from the
 paper: our THD limit is held at the slow-hot corners at 2.375 V, and our lines lose more. The
 Metal1 plane alone adds about 1.6 mohm/um from 20 GHz up, which is 23 % of a 7.6 um line's
@@ -259,25 +262,53 @@ Metal1 plane alone adds about 1.6 mohm/um from 20 GHz up, which is 23 % of a 7.6
 Choice of N
 -----------
 
-We take N = 8. It has the widest band of the four N that meet the THD limit (78.6 GHz at
-typical), the lowest THD of any N (2.48 % for its best candidate, 2.95 % for the optimum), and
-its Re of 24.51 ohm with Nx = 8 keeps the extracted gain cell inside its own rows (gm 32.3 mS at
-fast_cold_res_low against 33.0 mS, Cout 28.3 fF against 31.5 fF, from ``signoff run
-signoff/driver40.toml`` at commit 432b30e). N = 9 would give 66.3 GHz and N = 10 41.3 GHz. Eight
-cells draw 80 mA, about 200 mW at 2.5 V before the bias.
+We take N = 8. Under the THD limit N = 7 has the widest band (78.7 GHz at typical, 43.5 and
+40.9 GHz at the slow-hot corners), but its Re of 21.85 ohm would take the extracted gain cell
+over the gain_cell_gm row. At 25.93 ohm the extracted cell gives 31.0 mS at fast_cold_res_low
+against the row's 33.0 mS (``signoff run signoff/driver40.toml`` at commit 14e6be2), which is
+1/(32.2 ohm). With 4.1 ohm less Re that becomes about 35.6 mS. The row is there to catch a halved
+Re and is not eased, so N = 7 is out. N = 8 has the next widest band (73.5 GHz at typical) and
+the lowest THD of any N (2.47 % for its best candidate, 2.95 % for the optimum), and its Nx = 8
+cell keeps Cout inside its row (28.3 fF at the slow-hot corners against 31.5 fF, same run).
+N = 9 would give 44.0 GHz and N = 10 15.9 GHz. Eight cells draw 80 mA, about 200 mW at 2.5 V
+before the bias.
 
-The optimum goes into ``designs/driver40.toml``: N = 8, Nx = 8, Re = 24.51 ohm (two rppd
-branches of 6.5 um by 0.96 um, the nearest length on the 5 nm grid, which draw 24.57 ohm), input and output segments of 159.6 and 215.2 um, output
-widths 10.1, 9.4, 8.7, 7.95, 7.25, 7.95, 8.7, 9.4 and 10.1 um (4 um above their floors, near end
-first), a 10.1 um extension and a CAS drop of 0.46 V. Note that the input and output segments
-differ, so the input line needs a meander of about 56 um per segment in the layout.
+The optimum goes into ``designs/driver40.toml``: N = 8, Nx = 8, Re = 25.93 ohm (two rppd
+branches of 6.5 um by 1.03 um, the nearest length on the 5 nm grid, which draw 25.97 ohm), input
+and output segments of 239.5 and 322.2 um, output widths 16.1, 15.4, 14.7, 13.95, 13.25, 13.95,
+14.7, 15.4 and 16.1 um (10 um above their floors, near end first), a 16.1 um extension and a CAS
+drop of 0.46 V. Note that the input and output segments differ, so the input line needs a meander
+of about 83 um per segment in the layout.
+
+Rerun with the drawn termination
+--------------------------------
+
+The first run of the study (commit 4bd0ee4) had ideal fingers of 248.4 ohm, 41.4 ohm in parallel.
+When the termination was drawn, its fingers became 273.9 ohm, so that with its metal it comes to
+about 45.9 ohm and stays inside the termination_resistance row (40 to 52 ohm) at every corner.
+At 1 GHz the line is short, and the cells' current divides between the 40 ohm load and the
+termination, so the higher termination raises the gain by about 0.4 dB and Re must rise to keep
+15 dB. The table above is the rerun, made by ``python3 -m saulen.studies.cell_count`` with six
+workers (about 25 minutes) on a copy of the working tree whose study sources and termination
+are those committed in 14e6be2.
+
+The first run had chosen N = 8 with Re of 24.51 ohm, segments of 159.6 and 215.2 um and widths
+4 um above the floors, for 78.6 GHz at typical and 43.8 and 40.8 GHz at the slow-hot corners.
+That geometry with the new termination and Re solved again for 15 dB (25.9 ohm) gives 72.7 GHz at
+typical, 39.3 and 36.9 GHz at the slow-hot corners and 2.93 and 2.83 % THD (a scratch script
+calling ``cell_count.evaluate`` and ``cell_count.bandwidths`` on the same copy, drops 0.40, 0.46
+and 0.52 V, not part of ``make study``). So the termination alone costs about 6 GHz at typical.
+The rerun's optimum has 0.8 GHz more at typical than that point but 2.6 GHz less at both slow-hot
+corners, because the search ranks candidates by the band at typical while the bandwidth row must
+hold at every corner. We keep the study's rule, so the design file is the table's row, and list
+the objective below as open.
 
 What the study leaves open
 --------------------------
 
-- **Bandwidth at the slow-hot corners.** The chosen driver has 43.8 and 40.8 GHz there, under the
-  bandwidth row's 50 GHz, and no N meets both that and the THD limit in this study. A trial of the
-  N = 8 point with one corner setting changed at a time (a scratch script on
+- **Bandwidth at the slow-hot corners.** The chosen driver has 36.7 and 34.3 GHz there, under the
+  bandwidth row's 50 GHz, and no N meets both that and the THD limit in this study. For the first
+  run's optimum, a trial with one corner setting changed at a time (a scratch script on
   ``driver_sim.run`` at commit 432b30e, not part of ``make study``) gave 78.6 GHz at typical
   (S21 15.00, 14.49 and 13.83 dB at 1, 10 and 20 GHz), 61.7 GHz with hbt wcs alone, 67.4 GHz at 85 C alone, and 43.8 GHz at slow_hot_res_high, 49.5 GHz
   there with the typical sheet resistance and 56.0 GHz there at 27 C. The bandwidth row stays
@@ -296,8 +327,14 @@ What the study leaves open
 - **Tap capacitance.** The study adds the layout capacitance of the Nx = 6 cell. The Nx = 8 cell
   at commit 432b30e adds 4.75 fF at IN and 6.74 fF at OUT at typical, against 4.84 and 6.52 fF.
 - **Search.** The search is a count-limited random search, so neighbouring N can land on unlike
-  lengths (N = 7 took 98.5 and 155.1 um and 61.2 GHz). The table is the optimum the search found,
-  not a proven optimum.
+  lengths (N = 8 took 239.5 and 322.2 um, N = 9 177.4 and 219.5 um). In the first run N = 7 took
+  98.5 and 155.1 um for 61.2 GHz, and in the rerun 131.4 and 206.9 um for 78.7 GHz. The table is
+  the optimum the search found, not a proven optimum.
+- **Objective.** The optimum is the candidate with the widest band at typical. The bandwidth row
+  binds at the slow-hot corners, and the rerun shows a point that is 2.6 GHz better there being
+  passed over for 0.8 GHz at typical. Ranking by the least band over typical and both slow-hot
+  corners would need two more AC runs per candidate. It is left for the sparam work of
+  driver40_core, where the bandwidth row is measured.
 
 Running it
 ----------

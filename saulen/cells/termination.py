@@ -2,7 +2,7 @@
 
 from .. import design
 from ..tcl import Rect, Script
-from . import finger_resistor
+from . import finger_resistor, guard_ring
 
 BUS_GAP = 3.0         # SUPPLY plates to the VTERM bus, bridged by one strap per finger
 BRIDGE_HEIGHT = 2.0   # Metal1 between neighbouring rings, so VSS is one net in the cell
@@ -60,6 +60,5 @@ def build(params, ring, finger_gds):
     for index, tap in enumerate(taps):
         script.label(f"T{index + 1}", "metal7", tap.grow(-1.0), port=index + 1)
     script.label("VTERM", "metal7", Rect(centre - 1.0, bus.y0 + 1.0, centre + 1.0, bus.y1 - 1.0), port=fingers + 1)
-    ring_label = finger_resistor.guard_ring.label_rect(rings, ring["width_um"])
-    script.label("VSS", "metal1", ring_label, port=fingers + 2)
+    script.label("VSS", "metal1", guard_ring.label_rect(rings, ring["width_um"]), port=fingers + 2)
     return script

@@ -8,10 +8,12 @@ Every cell is a Python generator that writes a Magic Tcl script, and Magic write
 
 | Cell | Contents | Ports | Sign-off |
 |---|---|---|---|
-| `gain_cell` | Q1 and Q2 (npn13G2, Nx = 8), Re of 24.51 ohm as two parallel rppd branches, 3 pF cap_cmim from CAS to VSS, guard ring | IN, OUT, CAS, VSS | drc, lvs, pex and its own bench |
+| `gain_cell` | Q1 and Q2 (npn13G2, Nx = 8), Re of 25.93 ohm as two parallel rppd branches, 3 pF cap_cmim from CAS to VSS, guard ring | IN, OUT, CAS, VSS | drc, lvs, pex and its own bench |
+| `finger_resistor` | one rppd finger (19.2 by 19.965 um, 273.9 ohm) with 56 contacts per head and via stacks to TopMetal2, in a ptap ring | LINE, SUPPLY, VSS | drc, lvs, pex |
+| `termination` | six `finger_resistor` at 25 um pitch, strapped to a TopMetal2 VTERM bus | T1 to T6, VTERM, VSS | drc, lvs, pex, the termination_dc bench and the open_finger fault |
 | `guard_ring` | ptap ring of Activ, pSD, Cont and Metal1 | VSS | none of its own: it holds no device, so it is signed off inside every cell that uses it |
 
-The other cells of the driver (`finger_resistor`, `termination`, `bias_mirror`, `bias_generator`, `driver40_core`, `driver40`) are not built yet. They are rows of `signoff/pending`.
+The other cells of the driver (`bias_mirror`, `bias_generator`, `driver40_core`, `driver40`) are not built yet. They are rows of `signoff/pending`.
 
 ## Commands
 
@@ -34,6 +36,8 @@ The specification's rows and corners are the locked copy in `signoff/driver40.li
 
 The lines are TopMetal2 microstrips over a Metal1 plane. `saulen/lines.py` models them in closed form (Hammerstad and Jensen, with the passivation as a cover) and writes each segment as a ladder of pi sections whose resistors follow the corner parameter `tm2_sheet_ohm`. The model and its checks against a hand calculation and against Magic are written up in the Line model study.
 
+`make termination-study` repeats the paper's 45.9 ohm sum for our termination. It counts the cuts in the built finger, solves the DC ladder of fingers, extension and VTERM bus at the five corners, and compares it with the termination_dc figures of the last `signoff run`, writing `doc/studies/termination.csv`. It is written up in the Termination study.
+
 `make study` runs the cell-count study, which sweeps N from 1 to 12 on the schematic gain cell and the line ladders and writes `doc/studies/cell_count.csv` and `.png`. It is not part of CI. Its result and the choice of N are written up in the Cell-count study. The studies are under `doc/studies/`.
 
 ## Layout
@@ -46,6 +50,6 @@ The lines are TopMetal2 microstrips over a Metal1 plane. `saulen/lines.py` model
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
 | `tests/` | unit tests, with our own inputs in `tests/cases/` |
-| `doc/` | design notes, the cell's datasheet, the design review table |
+| `doc/` | design notes, the cells' datasheets, the studies, the design review table |
 
 GDS, netlists and extraction output are built into `build/` and never committed.
