@@ -9,6 +9,8 @@ LAYERS = {
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "pSD": (14, 0), "Via1": (19, 0), "MIM": (36, 0),
     "Metal5": (67, 0), "EXTBlock": (111, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
 }
+CUTS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
+        "TopVia1": (125, 0), "TopVia2": (133, 0)}
 
 
 def _read(path):
@@ -37,6 +39,19 @@ def _extent(layout, cell, name):
     for box in boxes[1:]:
         total = total.union(box)
     return total
+
+
+def count_cuts(layout, cell, name, rect=None):
+    """Cuts of one level in cell and below it, inside rect when one is given."""
+    index = layout.find_layer(*CUTS[name])
+    if index is None:
+        return 0
+    region = kdb.Region(cell.begin_shapes_rec(index))
+    if rect is not None:
+        box = kdb.Box(round(rect.x0 / layout.dbu), round(rect.y0 / layout.dbu),
+                      round(rect.x1 / layout.dbu), round(rect.y1 / layout.dbu))
+        region = region & kdb.Region(box)
+    return region.count()
 
 
 def npn_geometry(path):

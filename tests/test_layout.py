@@ -7,8 +7,6 @@ from saulen import build, design, gds, pdk
 
 ROOT = build.ROOT
 GDS = ROOT / "build" / "gds" / "gain_cell.gds"
-CUTS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-        "TopVia1": (125, 0), "TopVia2": (133, 0)}
 
 # per tap for 11.5 mA: 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1, 10 mA per TopVia2
 TAP_CUTS = {"Via1": 29, "Via2": 29, "Via3": 29, "Via4": 29, "TopVia1": 9, "TopVia2": 2}
@@ -27,16 +25,6 @@ def regions():
     return build.script_for("gain_cell").regions
 
 
-def cuts_inside(layout, cell, name, rect):
-    index = layout.find_layer(*CUTS[name])
-    if index is None:
-        return 0
-    box = kdb.Box(round(rect.x0 / layout.dbu), round(rect.y0 / layout.dbu),
-                  round(rect.x1 / layout.dbu), round(rect.y1 / layout.dbu))
-    region = kdb.Region(cell.begin_shapes_rec(index))
-    return (region & kdb.Region(box)).count()
-
-
 def test_tap_cut_counts_from_ratings():
     # 11.5 mA over each cut's rating, rounded up, gives the table above
     assert -(-11.5 // pdk.VIA_MA) == TAP_CUTS["Via1"]
@@ -47,7 +35,7 @@ def test_tap_cut_counts_from_ratings():
 def test_out_stack_carries_a_tap_current(layout, regions):
     top = layout.cell("gain_cell")
     for name, least in TAP_CUTS.items():
-        found = cuts_inside(layout, top, name, regions["OUT"])
+        found = gds.count_cuts(layout, top, name, regions["OUT"])
         assert found >= least, f"OUT stack has {found} {name} cuts, needs {least}"
 
 
@@ -56,7 +44,7 @@ def test_in_and_cas_stacks_reach_their_top_metal(layout, regions):
     top = layout.cell("gain_cell")
     for port, names in (("IN", TAP_CUTS), ("CAS", list(TAP_CUTS)[:5])):
         for name in names:
-            assert cuts_inside(layout, top, name, regions[port]) >= 1, f"{port} stack lacks {name}"
+            assert gds.count_cuts(layout, top, name, regions[port]) >= 1, f"{port} stack lacks {name}"
 
 
 def test_rppd_heads_hold_the_contacts_the_generator_counted(layout):
@@ -66,7 +54,7 @@ def test_rppd_heads_hold_the_contacts_the_generator_counted(layout):
     assert expected == 19
     resistors = [cell for cell in layout.each_cell() if cell.name.startswith("rppd")]
     assert len(resistors) == 1
-    contacts = kdb.Region(resistors[0].shapes(layout.find_layer(*CUTS["Cont"]))).count()
+    contacts = kdb.Region(resistors[0].shapes(layout.find_layer(*gds.CUTS["Cont"]))).count()
     assert contacts == 2 * expected
     assert expected * pdk.CONTACT_MA >= params["branch_current_ma"]
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import design, lines, pdk
+from .. import design, gds, lines, pdk
 from ..cells import finger_resistor, termination
 from . import driver_sim, ladder
 
@@ -21,8 +21,6 @@ TABLE = ROOT / "doc" / "studies" / "termination.csv"
 ROW = "termination_resistance"
 TNOM = 27.0
 
-CUTS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-        "TopVia1": (125, 0), "TopVia2": (133, 0)}
 CUT_OHM = {"Cont": pdk.CONTACT_PPLY_OHM, "Via1": pdk.VIA_OHM, "Via2": pdk.VIA_OHM, "Via3": pdk.VIA_OHM,
            "Via4": pdk.VIA_OHM, "TopVia1": pdk.TOPVIA1_OHM, "TopVia2": pdk.TOPVIA2_OHM}
 CUT_MA = {"Cont": pdk.CONTACT_MA, "Via1": pdk.VIA_MA, "Via2": pdk.VIA_MA, "Via3": pdk.VIA_MA,
@@ -38,18 +36,6 @@ class StudyError(RuntimeError):
 
 
 # cuts of the built finger
-
-def _count(layout, cell, name, rect=None):
-    index = layout.find_layer(*CUTS[name])
-    if index is None:
-        return 0
-    region = kdb.Region(cell.begin_shapes_rec(index))
-    if rect is not None:
-        box = kdb.Box(round(rect.x0 / layout.dbu), round(rect.y0 / layout.dbu),
-                      round(rect.x1 / layout.dbu), round(rect.y1 / layout.dbu))
-        region = region & kdb.Region(box)
-    return region.count()
-
 
 def stack_cuts(params, ring_width, path=FINGER_GDS):
     """Cuts in series between each head and its TopMetal2 plate: {"LINE": {...}, "SUPPLY": {...}}."""
@@ -67,13 +53,13 @@ def stack_cuts(params, ring_width, path=FINGER_GDS):
         raise StudyError(f"{path} is not a finger_resistor with one rppd")
 
     # the generator's heads hold the contacts and the first vias, half at each end
-    head = {name: _count(layout, resistors[0], name) for name in ("Cont", "Via1")}
+    head = {name: gds.count_cuts(layout, resistors[0], name) for name in ("Cont", "Via1")}
     shapes = finger_resistor.geometry(params, ring_width)
     found = {}
     for side in ("LINE", "SUPPLY"):
         counts = {name: head[name] // 2 for name in head}
         for name in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
-            counts[name] = _count(layout, top, name, shapes[side])
+            counts[name] = gds.count_cuts(layout, top, name, shapes[side])
         found[side] = counts
     return found
 
