@@ -5,8 +5,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-LAYOUTS := gain_cell finger_resistor termination
-SCHEMATICS := guard_ring gain_cell finger_resistor termination
+LAYOUTS := gain_cell finger_resistor termination bias_mirror bias_generator
+SCHEMATICS := guard_ring gain_cell finger_resistor termination bias_mirror bias_generator
 CONFIG := signoff/driver40.toml
 
 GDS := $(LAYOUTS:%=build/gds/%.gds)
@@ -14,7 +14,7 @@ NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
 LAYOUT_SOURCES := $(filter-out saulen/view.py saulen/netlist.py,$(wildcard saulen/*.py saulen/cells/*.py)) \
   designs/driver40.toml
 
-.PHONY: all install layouts netlists models views study study-check termination-study test check clean
+.PHONY: all install layouts netlists models views study study-check termination-study test check clean check-guard-rings
 
 all: install layouts netlists models
 
@@ -32,6 +32,7 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 
 # blocks read their cells' built GDS
 build/gds/termination.gds: build/gds/finger_resistor.gds
+build/gds/bias_generator.gds: build/gds/bias_mirror.gds
 
 build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlists $(HOME)/.xschem
@@ -41,6 +42,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@if grep -n 'IS MISSING' $@; then rm -f $@; echo "$@: a symbol was not found" >&2; exit 1; fi
 
 build/netlists/termination.spice: xschem/finger_resistor.sch xschem/finger_resistor.sym
+build/netlists/bias_generator.spice: xschem/bias_mirror.sch xschem/bias_mirror.sym
 
 models: build/models/driver40_lines.spice
 
@@ -62,11 +64,15 @@ termination-study: install layouts
 study-check: install netlists
 	$(PYTHON) -m saulen.studies.cell_count --check
 
+# every npn13G2 and MOS device of every built GDS in a closed ptap ring tied to VSS
+check-guard-rings: layouts
+	$(PYTHON) -m saulen.checks.guard_ring build/gds
+
 test: all
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q
 
-check: test study-check
+check: test study-check check-guard-rings
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status

@@ -14,7 +14,9 @@ parts that are not built yet, so the last column names the issue and part that b
 
 The parts built so far are the gain cell with its own bench, the line model with its ladders, the
 cell-count study, and the termination with its termination_dc bench, the open_finger fault and
-the termination study. The gain cell layout is drawn with the Nx of the design file, and the
+the termination study, and the bias mirror and bias generator with the operating_point and
+power_up benches, the bias equations and the guard-ring check. The gain cell layout is drawn with
+the Nx of the design file, and the
 gain_cell bench prints the cell's transconductance at 1 and 50 GHz, the quiescent VCE of Q1 and
 Q2 with ideal bias, and the input and output capacitance at all five corners.
 
@@ -44,15 +46,25 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
      - high
      - Every cell gets its own CAS tap from a static divider that follows the line's drop, with no
        signal path from OUT to CAS. Corners carry the TopMetal2 sheet resistance.
-     - The operating_point bench figures vce_cascode_min_v and vce_cascode_max_v (issue 5), and
-       the distortion bench at every corner (with driver40_core).
+     - The bias generator's rsil divider (see the Bias generator datasheet).
+       ``tests/test_bias.py::test_divider_lengths_reproduce_the_line`` and
+       ``test_committed_divider_is_the_sized_one`` hold its taps to the line model's drop at every
+       tap, and ``test_tap_offsets_against_simulation`` holds the equations to a DC simulation of
+       the schematic at typical and both res corners. The operating_point bench prints the tap-1
+       offset beside the line's drop (``cas1_offset_mv``, ``line_drop1_mv``) and the cell's Q2 VCE
+       at every corner. The divider follows temperature but not TopMetal2's sheet corner
+       (``saulen:miss:cas_divider_sheet``, a strict xfail in ``tests/test_bias.py``). The least and
+       largest Q2 VCE over every cell, and the distortion bench, come with driver40_core.
    * - 3
      - The CAS drop was IREF times an rppd resistor, so it moved about 52 mV with the res corner,
        and the Q2 base currents added about 35 mV.
      - medium
      - The drop is a resistor ratio times an on-chip reference, and CAS is buffered.
-     - The operating_point bench at both res corners and a unit test of the bias equations
-       against a DC simulation (issue 5).
+     - The drop is a VBE multiplier (QM with two rppd) buffered by a PMOS-pass amplifier.
+       ``tests/test_bias.py::test_cas_drop_is_a_ratio`` (the equations move less than 5 mV over
+       the res corners) and ``test_cas_drop_against_simulation`` (the schematic at typical and
+       both res corners, within 10 mV). The operating_point bench prints ``cas_drop_v`` at every
+       corner on the extracted block.
    * - 4
      - Line ladders written once at 27 C and typical sheet resistance under-read the line's DC
        drop by 22 % at 85 C.
@@ -70,8 +82,10 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
      - The termination side is built: every finger returns to the VTERM port and not to VCC,
        held by ``tests/test_schematic.py::test_termination_matches_design`` and by lvs of
        ``termination`` in ``signoff run``, and the termination_dc bench measures to VTERM (see
-       the Termination datasheet). The operating_point run in self-biased operation comes with
-       the bias generator (issue 5).
+       the Termination datasheet). The bias generator has no VTERM port, and the
+       operating_point bench's self-biased run (VTERM raised alone until OUT sits at VCC) prints
+       ``self_biased_cas_drop_v`` equal to the rated ``cas_drop_v`` at every corner, with the
+       figures in the Bias generator datasheet.
    * - 6
      - A 6.3 um output line is 14 % over its current rating at the upper edge of the
        cell_current row.
@@ -109,7 +123,11 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
      - medium
      - bias_mirror and the Q1 replica get guard rings, and the check runs on every built GDS that
        holds an npn13G2 or a MOS device.
-     - The guard-ring check tests and the missing_guard_ring fault (issue 5).
+     - ``make check-guard-rings`` (``saulen/checks/guard_ring.py``) in ``make check``, passing on
+       every built GDS. ``tests/test_guard_ring.py`` tries a gap, a ring too narrow and too far by
+       one grid step, two devices in both orders, a ring on VDD, passives only, and missing and
+       garbled GDS. The missing_guard_ring fault in ``signoff run`` is caught by the check (and
+       by signoff's lvs of gain_cell, which loses its VSS port).
    * - 9
      - The CI budget had no room for a point of the cell-count study, no 2-core time and no
        compression bench.
@@ -215,6 +233,12 @@ interlock on the termination current can only shorten the overstress. The bias_g
 operating_point bench (issue 5) must simulate power-up, power-down and IREF loss against the VCB
 limit.
 
+The bias generator as built turns the cells off when IREF is absent (0.3 uA of cell current in the
+power_up testbench with VCC up and IREF at zero), so neither the hold nor the clamp exists yet and
+the case stays open as ``saulen:miss:vterm_without_cell_current``. The power_up testbench ramps
+VCC and IREF up in both orders with VTERM tied to VCC. Power-down and IREF loss are not simulated
+yet.
+
 Case 2: CAS taps in self-biased operation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -259,6 +283,12 @@ line's drop.
 The rule is that the bias_generator (issue 5) provides a second setting of the CAS divider for
 self-biased operation, whose taps rise toward the near end by the line's drop. The operating_point
 bench runs both operations at every corner and holds every Q2 VCE to 1.40 to 1.60 V in both.
+
+The bias generator as built has one setting. With the line that the cell-count study chose (wider,
+so about 75 mV of drop at typical instead of 140 mV), the operating_point bench's self-biased run
+puts the tap-1 Q2 at 1.48 to 1.53 V over the five corners with the rated taps, inside BVCEO. Every
+tap is only seen with driver40_core, so the second setting stays open as
+``saulen:miss:self_biased_cas_slope``.
 
 Case 3: no on-chip AC return for the termination
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

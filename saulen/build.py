@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import design, gds, magic, pdk
-from .cells import finger_resistor, gain_cell, termination
+from .cells import bias_generator, bias_mirror, finger_resistor, gain_cell, termination
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -16,6 +16,9 @@ GENERATORS = {
     "finger_resistor": lambda values: finger_resistor.build(design.termination(values), design.guard_ring(values)),
     "termination": lambda values: termination.build(design.termination(values), design.guard_ring(values),
                                                     BUILD / "gds" / "finger_resistor.gds"),
+    "bias_mirror": lambda values: bias_mirror.build(design.bias_mirror(values), design.guard_ring(values)),
+    "bias_generator": lambda values: bias_generator.build(design.bias_generator(values), design.guard_ring(values),
+                                                          BUILD / "gds" / "bias_mirror.gds", BUILD / "devices"),
 }
 
 

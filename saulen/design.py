@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import pdk
+from . import mos, pdk
 
 DESIGN_FILE = Path(__file__).resolve().parent.parent / "designs" / "driver40.toml"
 
@@ -230,3 +230,151 @@ def bias(design):
     where = "bias"
     section = _table(design, where)
     return {"cas_drop_v": _number(section, "cas_drop_v", where, 0.2, 1.2)}
+
+
+def bias_mirror(design):
+    """Checked bias_mirror parameters: sg13_hv_nmos units, the diode and the output ratio."""
+    where = "bias_mirror"
+    section = _table(design, where)
+    limits = mos.LIMITS[mos.NMOS]
+    params = {
+        "iref_ua": _number(section, "iref_ua", where, 1.0, 1000.0),
+        "unit_width_um": _number(section, "unit_width_um", where),
+        "unit_length_um": _number(section, "unit_length_um", where, *limits["length"]),
+        "unit_fingers": _number(section, "unit_fingers", where, 1, 20, integer=True),
+        "diode_units": _number(section, "diode_units", where, 1, 8, integer=True),
+        "ratio": _number(section, "ratio", where, 1, 20, integer=True),
+    }
+
+    # fingers as the kit and the generator draw them
+    finger = params["unit_width_um"] / params["unit_fingers"]
+    low, high = limits["finger_width"]
+    if not low - 1e-9 <= finger <= high + 1e-9:
+        raise ParameterError(f"{where}.unit_width_um", params["unit_width_um"],
+                             f"{low * params['unit_fingers']:g} to {high * params['unit_fingers']:g}, so that each of "
+                             f"{params['unit_fingers']} fingers is {low:g} to {high:g} um wide ({mos.NMOS})")
+    for key, value in (("unit_length_um", params["unit_length_um"]), ("unit_width_um", finger)):
+        steps = value / mos.SIZE_STEP
+        if abs(steps - round(steps)) > 1e-6:
+            shown = "a length" if key == "unit_length_um" else "a finger width"
+            raise ParameterError(f"{where}.{key}", params[key],
+                                 f"{shown} that is a multiple of {mos.SIZE_STEP:g} um, because the generator "
+                                 f"centres each finger on the {pdk.LAYOUT_GRID_UM:g} um layout grid")
+
+    # one row, symmetric about its middle
+    outputs = params["diode_units"] * params["ratio"]
+    if params["diode_units"] % 2 and outputs % 2:
+        raise ParameterError(f"{where}.ratio", params["ratio"],
+                             f"an even ratio when diode_units ({params['diode_units']}) is odd, so that the "
+                             f"row of diode and output units is symmetric")
+    params["finger_width_um"] = round(finger / mos.SIZE_STEP) * mos.SIZE_STEP
+    params["output_units"] = outputs
+    params["unit_current_ua"] = params["iref_ua"] / params["diode_units"]
+    params["iout_ua"] = params["iref_ua"] * params["ratio"]
+    return params
+
+
+BIAS_GENERATOR_SIZES = {
+    # key prefix: (device, has fingers)
+    "pmos_unit": (mos.PMOS, True),
+    "pair": (mos.NMOS, True),
+    "load": (mos.PMOS, True),
+    "pass": (mos.PMOS, True),
+}
+
+
+def bias_generator(design):
+    """Checked bias generator parameters, with the mirror, the cell and the line they serve."""
+    where = "bias_generator"
+    section = _table(design, where)
+    mirror = bias_mirror(design)
+    cell = gain_cell(design)
+    line = driver(design)
+    params = {
+        "input_termination_ohm": _number(section, "input_termination_ohm", where, 1.0, 1000.0),
+        "replica_nx": _number(section, "replica_nx", where, *pdk.NPN_NX_RANGE, integer=True),
+        "replica_re_width_um": _number(section, "replica_re_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
+        "replica_re_length_um": _number(section, "replica_re_length_um", where, pdk.RPPD_MIN_LENGTH, 50.0),
+        "base_resistor_width_um": _number(section, "base_resistor_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
+        "base_resistor_length_um": _number(section, "base_resistor_length_um", where, pdk.RPPD_MIN_LENGTH, 200.0),
+        "reference_top_width_um": _number(section, "reference_top_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
+        "reference_top_length_um": _number(section, "reference_top_length_um", where, pdk.RPPD_MIN_LENGTH, 200.0),
+        "reference_bottom_width_um": _number(section, "reference_bottom_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
+        "reference_bottom_length_um": _number(section, "reference_bottom_length_um", where, pdk.RPPD_MIN_LENGTH,
+                                              200.0),
+        "divider_width_um": _number(section, "divider_width_um", where, pdk.RSIL_MIN_WIDTH, 50.0),
+    }
+    for key in ("pmos_diode_units", "pmos_replica_units", "follower_units", "reference_units", "pair_units",
+                "load_units", "tail_units", "pass_units", "divider_units"):
+        params[key] = _number(section, key, where, 1, 100, integer=True)
+    for key in ("replica_cap_width_um", "vbb_cap_width_um", "miller_cap_width_um"):
+        params[key] = _number(section, key, where, pdk.MIM_MIN_SIDE, math.sqrt(pdk.MIM_MAX_AREA_UM2))
+
+    # MOS sizes, per finger as the generator draws them
+    for prefix, (device, _) in BIAS_GENERATOR_SIZES.items():
+        limits = mos.LIMITS[device]
+        width = _number(section, f"{prefix}_width_um", where, limits["finger_width"][0], 200.0)
+        length = _number(section, f"{prefix}_length_um", where, *limits["length"])
+        fingers = _number(section, f"{prefix}_fingers", where, 1, 20, integer=True)
+        finger = width / fingers
+        low, high = limits["finger_width"]
+        if not low - 1e-9 <= finger <= high + 1e-9:
+            raise ParameterError(f"{where}.{prefix}_width_um", width,
+                                 f"{low * fingers:g} to {high * fingers:g}, so that each of {fingers} fingers is "
+                                 f"{low:g} to {high:g} um wide ({device})")
+        for key, value in ((f"{prefix}_length_um", length), (f"{prefix}_width_um", finger)):
+            steps = value / mos.SIZE_STEP
+            if abs(steps - round(steps)) > 1e-6:
+                raise ParameterError(f"{where}.{key}", section[key],
+                                     f"a multiple of {mos.SIZE_STEP:g} um per finger, on the generator's grid")
+        params.update({f"{prefix}_width_um": width, f"{prefix}_length_um": length, f"{prefix}_fingers": fingers,
+                       f"{prefix}_finger_um": round(finger / mos.SIZE_STEP) * mos.SIZE_STEP})
+
+    # resistors on the layout grid
+    _on_grid(params, [key for key in params if key.endswith(("_width_um", "_length_um"))
+                      and not key.startswith(tuple(BIAS_GENERATOR_SIZES))], where)
+
+    lengths = section.get("divider_lengths_um")
+    cells = line["cells"]
+    if not isinstance(lengths, list) or len(lengths) != cells:
+        raise ParameterError(f"{where}.divider_lengths_um", lengths, f"a list of {cells} lengths, one per cell")
+    for index, value in enumerate(lengths):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not \
+                pdk.RSIL_MIN_LENGTH <= value <= 200.0:
+            raise ParameterError(f"{where}.divider_lengths_um[{index}]", value,
+                                 f"a length of {pdk.RSIL_MIN_LENGTH} to 200.0 um")
+        steps = value / pdk.LAYOUT_GRID_UM
+        if abs(steps - round(steps)) > 1e-6:
+            raise ParameterError(f"{where}.divider_lengths_um[{index}]", value,
+                                 f"a multiple of {pdk.LAYOUT_GRID_UM} um (the layout grid)")
+    params["divider_lengths_um"] = [float(value) for value in lengths]
+
+    # the replica stands for one cell at the same current density
+    if params["replica_nx"] > cell["nx"]:
+        raise ParameterError(f"{where}.replica_nx", params["replica_nx"], f"1 to the cell's Nx ({cell['nx']})")
+    params["replica_current_ma"] = (mirror["iout_ua"] * 1e-3 * params["pmos_replica_units"]
+                                    / params["pmos_diode_units"])
+    params["cell_current_ma"] = cell["cell_current_ma"]
+    expected = cell["cell_current_ma"] * params["replica_nx"] / cell["nx"]
+    if abs(params["replica_current_ma"] - expected) > 0.01 * expected:
+        raise ParameterError(f"{where}.pmos_replica_units", params["pmos_replica_units"],
+                             f"a count that gives the replica {expected:.3f} mA "
+                             f"(it gives {params['replica_current_ma']:.3f} mA)")
+    params["unit_current_ma"] = mirror["unit_current_ua"] * 1e-3
+
+    # the replica's Re is the cell's times Nx, and its heads carry the replica current
+    drawn = pdk.rppd_ohm(params["replica_re_width_um"], params["replica_re_length_um"])
+    cell_drawn = pdk.rppd_ohm(cell["re_width_um"], cell["re_length_um"]) / cell["re_branches"]
+    wanted = cell_drawn * cell["nx"] / params["replica_nx"]
+    if abs(drawn - wanted) > 0.01 * wanted:
+        raise ParameterError(f"{where}.replica_re_length_um", params["replica_re_length_um"],
+                             f"a length that gives {wanted:.1f} ohm at {params['replica_re_width_um']} um "
+                             f"(it gives {drawn:.1f})")
+    contacts = pdk.rppd_contacts_per_head(params["replica_re_width_um"])
+    if contacts * pdk.CONTACT_MA < params["replica_current_ma"]:
+        raise ParameterError(f"{where}.replica_re_width_um", params["replica_re_width_um"],
+                             f"a width whose {contacts} contacts per head carry "
+                             f"{params['replica_current_ma']:.2f} mA at {pdk.CONTACT_MA} mA each")
+    params.update(cells=cells, nx=cell["nx"], re_ohm=cell["re_ohm"], mirror=mirror, line=line,
+                  cas_drop_v=bias(design)["cas_drop_v"])
+    return params

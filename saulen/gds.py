@@ -8,6 +8,10 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "pSD": (14, 0), "Via1": (19, 0), "MIM": (36, 0),
     "Metal5": (67, 0), "EXTBlock": (111, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    # for the guard-ring check (saulen.checks.guard_ring): wells, device markers, labels
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "TRANS": (26, 0), "EmWind": (33, 0),
+    "PolyRes": (128, 0), "RES": (24, 0), "SalBlock": (28, 0), "TEXT": (63, 0),
+    "Metal1.label": (8, 25), "Vmim": (129, 0),
 }
 CUTS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
         "TopVia1": (125, 0), "TopVia2": (133, 0)}

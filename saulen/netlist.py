@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import design as parameters
+
 SCALE = {
     "f": 1e-15,
     "p": 1e-12,
@@ -294,4 +296,179 @@ def check_termination(netlist_path, design_path):
             mismatches.append(f"{device.name} (line {device.line}) returns to {' '.join(device.nodes[1:])}, "
                               f"not VTERM over VSS")
     mismatches += check_finger_resistor(netlist_path, design_path)
+    return mismatches
+
+
+BIAS_MIRROR_PORTS = ["IREF", "IOUT", "VSS"]
+
+
+def check_bias_mirror(netlist_path, design_path):
+    """Differences between the bias_mirror netlist and [bias_mirror] of the design file."""
+    design = _load_design(design_path)["bias_mirror"]
+    cell = read_subcircuit(netlist_path, "bias_mirror")
+    mismatches = _ports(cell, BIAS_MIRROR_PORTS)
+
+    # roles by drain, gate, source and bulk
+    roles = {
+        "diode": (["IREF", "IREF", "VSS", "VSS"], design["diode_units"], "bias_mirror.diode_units"),
+        "output": (["IOUT", "IREF", "VSS", "VSS"], design["diode_units"] * design["ratio"],
+                   "bias_mirror.diode_units times ratio"),
+        "dummy": (["VSS", "VSS", "VSS", "VSS"], 2, "one at each end of the row"),
+    }
+    found = {role: [] for role in roles}
+    for device in cell.devices:
+        if device.model.lower() != "sg13_hv_nmos":
+            mismatches.append(f"{device.name} (line {device.line}) is a {device.model}, not an sg13_hv_nmos")
+            continue
+        role = next((role for role, (nodes, _, _) in roles.items() if device.nodes == nodes), None)
+        if role is None:
+            mismatches.append(f"{device.name} (line {device.line}) has d g s b on {' '.join(device.nodes)}, "
+                              f"which is no diode, output or dummy")
+            continue
+        found[role].append(device)
+        mismatches += _size(device, design, "bias_mirror", "unit_width_um", "unit_length_um")
+        fingers = device.params.get("ng")
+        if fingers != design["unit_fingers"]:
+            shown = "missing" if fingers is None else f"{fingers:g}"
+            mismatches.append(f"{device.name} (line {device.line}) ng is {shown}, "
+                              f"bias_mirror.unit_fingers is {design['unit_fingers']}")
+
+    for role, (_, expected, source) in roles.items():
+        if _count(found[role]) != expected:
+            mismatches.append(f"{_count(found[role])} {role} units found, {source} gives {expected}")
+    return mismatches
+
+
+@dataclass
+class _Role:
+    label: str
+    model: str
+    nodes: list
+    count: int
+    source: str
+    size: tuple = ()
+
+
+def _bias_generator_roles(params):
+    """Every bias_generator device by model and nodes, with its count and the source of its size."""
+    where = "bias_generator"
+    sink_size = ("mos", "bias_mirror", params["mirror"], "unit")
+
+    def mos(label, model, nodes, count_key, size):
+        return _Role(label, model, nodes, params[count_key], f"{where}.{count_key} is", size)
+
+    def sink(label, drain, count_key):
+        return mos(f"{label} sink on {drain}", "sg13_hv_nmos", [drain, "IREF", "VSS", "VSS"], count_key, sink_size)
+
+    def one(label, model, nodes, size=()):
+        return _Role(label, model, nodes, 1, "the circuit has", size)
+
+    def drawn(width_key, length_key=None, values=params):
+        return ("drawn", where, values, width_key, length_key or width_key)
+
+    replica = ("npn", params["replica_nx"], f"{where}.replica_nx is")
+    single = ("npn", 1, "the circuit has")
+    roles = [
+        # mirror
+        one("mirror", "bias_mirror", ["IREF", "IOUT", "VSS"]),
+        mos("PMOS diode", "sg13_hv_pmos", ["IOUT", "IOUT", "VCC", "VCC"], "pmos_diode_units",
+            ("mos", where, params, "pmos_unit")),
+        mos("PMOS replica feed", "sg13_hv_pmos", ["RC", "IOUT", "VCC", "VCC"], "pmos_replica_units",
+            ("mos", where, params, "pmos_unit")),
+
+        # VBB replica and follower
+        one("replica Q2R", "npn13G2", ["RC", "CASTOP", "RM", "VSS"], replica),
+        one("replica Q1R", "npn13G2", ["RM", "RB", "RE", "VSS"], replica),
+        one("replica Re", "rppd", ["RE", "VSS", "VSS"], drawn("replica_re_width_um", "replica_re_length_um")),
+        one("base resistor", "rppd", ["VBB", "RB", "VSS"],
+            drawn("base_resistor_width_um", "base_resistor_length_um")),
+        one("follower QF", "npn13G2", ["VCC", "RC", "VBB", "VSS"], single),
+        sink("follower", "VBB", "follower_units"),
+        one("replica collector cap", "cap_cmim", ["RC", "VSS"], drawn("replica_cap_width_um")),
+        one("VBB cap", "cap_cmim", ["VBB", "VSS"], drawn("vbb_cap_width_um")),
+
+        # CAS reference
+        one("reference QM", "npn13G2", ["VCC", "MB", "ME", "VSS"], single),
+        one("reference top resistor", "rppd", ["VCC", "MB", "VSS"],
+            drawn("reference_top_width_um", "reference_top_length_um")),
+        one("reference bottom resistor", "rppd", ["MB", "ME", "VSS"],
+            drawn("reference_bottom_width_um", "reference_bottom_length_um")),
+        sink("reference", "ME", "reference_units"),
+
+        # CAS amplifier
+        mos("pair M1", "sg13_hv_nmos", ["D1", "CASTOP", "TAIL", "VSS"], "pair_units", ("mos", where, params, "pair")),
+        mos("pair M2", "sg13_hv_nmos", ["G", "MB", "TAIL", "VSS"], "pair_units", ("mos", where, params, "pair")),
+        sink("tail", "TAIL", "tail_units"),
+        mos("load diode P3", "sg13_hv_pmos", ["D1", "D1", "VCC", "VCC"], "load_units", ("mos", where, params, "load")),
+        mos("load P4", "sg13_hv_pmos", ["G", "D1", "VCC", "VCC"], "load_units", ("mos", where, params, "load")),
+        mos("pass P5", "sg13_hv_pmos", ["CASTOP", "G", "VCC", "VCC"], "pass_units", ("mos", where, params, "pass")),
+        one("Miller cap", "cap_cmim", ["CASTOP", "G"], drawn("miller_cap_width_um")),
+
+        # divider
+        sink("divider", "CAS1", "divider_units"),
+    ]
+
+    # divider_lengths_um starts at the bottom, CAS2 to CAS1, and ends with CASTOP to the last tap
+    cells = params["cells"]
+    for index, length in enumerate(params["divider_lengths_um"]):
+        upper = f"CAS{index + 2}" if index + 1 < cells else "CASTOP"
+        lower = f"CAS{index + 1}"
+        key = f"divider_lengths_um[{index}]"
+        values = {"divider_width_um": params["divider_width_um"], key: length}
+        roles.append(one(f"divider {upper} to {lower}", "rsil", [upper, lower, "VSS"],
+                         drawn("divider_width_um", key, values)))
+    return roles
+
+
+def _role_size(device, role):
+    kind, *size = role.size or (None,)
+    found = []
+    if kind == "mos":
+        section, values, prefix = size
+        found += _size(device, values, section, f"{prefix}_width_um", f"{prefix}_length_um")
+        fingers, expected = device.params.get("ng"), values[f"{prefix}_fingers"]
+        if fingers != expected:
+            shown = "missing" if fingers is None else f"{fingers:g}"
+            found.append(f"{device.name} (line {device.line}) ng is {shown}, {section}.{prefix}_fingers is {expected}")
+    elif kind == "npn":
+        expected, source = size
+        nx = device.params.get("Nx")
+        if nx != expected:
+            shown = "missing" if nx is None else f"{nx:g}"
+            found.append(f"{role.label} ({device.name}, line {device.line}) Nx is {shown}, {source} {expected}")
+    elif kind == "drawn":
+        section, values, width_key, length_key = size
+        found += _size(device, values, section, width_key, length_key)
+        if device.params.get("b", 0) != 0:
+            found.append(f"{device.name} (line {device.line}) is bent (b = {device.params['b']:g})")
+    return found
+
+
+def check_bias_generator(netlist_path, design_path):
+    """Differences between the bias_generator netlist and [bias_generator] of the design file."""
+    params = parameters.bias_generator(parameters.load(design_path))
+    cell = read_subcircuit(netlist_path, "bias_generator")
+    taps = [f"CAS{index + 1}" for index in range(params["cells"])]
+    mismatches = _ports(cell, ["IREF", "VCC", "VBB"] + taps + ["VSS"])
+
+    # every device to its role by model and nodes
+    roles = _bias_generator_roles(params)
+    by_nodes = {(role.model.lower(), tuple(role.nodes)): role for role in roles}
+    found = {role.label: [] for role in roles}
+    for device in cell.devices:
+        role = by_nodes.get((device.model.lower(), tuple(device.nodes)))
+        if role is None:
+            mismatches.append(f"{device.name} (line {device.line}) is a {device.model} on "
+                              f"{' '.join(device.nodes)}, which is no bias_generator device")
+            continue
+        found[role.label].append(device)
+        mismatches += _role_size(device, role)
+
+    for role in roles:
+        count = _count(found[role.label])
+        if count != role.count:
+            noun = "units" if role.size[:1] == ("mos",) else "devices"
+            mismatches.append(f"{role.label}: {count} {noun} found, {role.source} {role.count}")
+
+    mismatches += check_bias_mirror(netlist_path, design_path)
     return mismatches

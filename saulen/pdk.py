@@ -27,6 +27,15 @@ RPPD_TC2 = 0.4e-6
 RPPD_HEAD_TC1 = -950e-6
 RPPD_SHEET_CORNERS = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 
+# SG13G2 Process Specification, section 2.7, and the kit's rsil model
+RSIL_SHEET_OHM = 7.0
+RSIL_SHEET_CORNERS = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}
+RSIL_HEAD_OHM_M = 4.5e-6     # per head, times 1/w
+RSIL_WIDTH_DELTA = 0.01
+RSIL_TC1 = 3100e-6
+RSIL_MIN_WIDTH = 0.5
+RSIL_MIN_LENGTH = 0.5
+
 # SG13G2 Process Specification, section 2.13, and Layout Rules, TopMetal2 (um)
 TOPMETAL2_MIN_WIDTH = 2.0
 TOPMETAL2_WIDTH_LOSS = 0.34    # largest drawn-to-printed loss
@@ -89,7 +98,14 @@ def topmetal2_floor_um(current_ma):
     return max(TOPMETAL2_MIN_WIDTH, current_ma / TOPMETAL2_MA_PER_UM + TOPMETAL2_WIDTH_LOSS)
 
 
-def rppd_ohm(width_um, length_um):
+def rppd_ohm(width_um, length_um, sheet_ohm=RPPD_SHEET_OHM):
     """Kit rppd value for b = 0, heads included."""
     width_m = width_um * 1e-6
-    return 2 * RPPD_HEAD_OHM_M / width_m + RPPD_SHEET_OHM * length_um / (width_um + 0.006)
+    return 2 * RPPD_HEAD_OHM_M / width_m + sheet_ohm * length_um / (width_um + 0.006)
+
+
+def rsil_ohm(width_um, length_um, sheet_ohm=RSIL_SHEET_OHM, temp_c=27.0):
+    """Kit rsil value for b = 0, heads included, at a temperature."""
+    width_m = width_um * 1e-6
+    value = 2 * RSIL_HEAD_OHM_M / width_m + sheet_ohm * length_um / (width_um + RSIL_WIDTH_DELTA)
+    return value * (1 + RSIL_TC1 * (temp_c - 27.0))

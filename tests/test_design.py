@@ -298,3 +298,36 @@ def test_finger_rings_must_fit_the_pitch(values, tmp_path, monkeypatch):
     values["termination"]["finger_pitch_um"] = 23.7
     build.script_for("termination", write(tmp_path, values))
     assert calls == []
+
+
+# bias generator
+
+def test_bias_generator_replica_heads_carry_its_current(values):
+    section = values["bias_generator"]
+    section.update(replica_re_width_um=1.65, replica_re_length_um=1.05)
+    with pytest.raises(design.ParameterError, match="contacts per head"):
+        design.bias_generator(values)
+
+
+def test_bias_generator_replica_re_tracks_the_cell(values):
+    values["bias_generator"]["replica_re_length_um"] = 1.11
+    with pytest.raises(design.ParameterError, match="replica_re_length_um"):
+        design.bias_generator(values)
+
+
+def test_bias_generator_replica_current_from_the_mirrors(values):
+    values["bias_generator"]["pmos_replica_units"] = 19
+    with pytest.raises(design.ParameterError, match="pmos_replica_units"):
+        design.bias_generator(values)
+
+
+def test_bias_generator_divider_count(values):
+    values["bias_generator"]["divider_lengths_um"] = values["bias_generator"]["divider_lengths_um"][:-1]
+    with pytest.raises(design.ParameterError, match="divider_lengths_um"):
+        design.bias_generator(values)
+
+
+def test_bias_generator_divider_on_grid(values):
+    values["bias_generator"]["divider_lengths_um"][3] = 12.383
+    with pytest.raises(design.ParameterError, match="layout grid"):
+        design.bias_generator(values)

@@ -1,0 +1,567 @@
+"""Bias generator: PMOS and NMOS mirrors, VBB replica and follower, CAS reference, amplifier and divider."""
+
+from dataclasses import dataclass
+
+from .. import design, devices, gds, mos
+from ..tcl import Rect, Script, snap
+from . import bias_mirror, guard_ring
+
+# trunks, left to right; VCC first, so its tracks can be doubled on Metal4 up to its trunk
+TRUNK_ORDER = ("VCC", "IOUT", "TAIL", "IREF", "D1", "G", "ME", "MB", "RE", "RB", "RC", "VBB", "CAS1", "CASTOP")
+TRUNK_WIDTH = {"VCC": 3.0}
+TRUNK_DEFAULT_WIDTH = 2.0
+TRUNK_SPACE = 1.0
+CHANNEL_GAP = 1.5
+LANDING = 3.0
+
+# npn and resistor bands
+TRACK = 1.0
+TRACK_SPACE = 0.5
+TRACK_GAP = 0.5
+NPN_RING_MARGIN = 0.8
+ESCAPE_GAP = 0.6           # npn pSD to its base and collector drops
+DROP = 1.0
+COLLECTOR_PLATE = 1.8      # Metal1 over the collector bar; the collector current runs along it
+BASE_PLATE = 1.0
+NPN_GAP = 1.0
+NPN_EDGE = 0.8
+NPNS = (                   # instance, collector, base, emitter
+    ("Q1R", "RM", "RB", "RE"),
+    ("Q2R", "RC", "CASTOP", "RM"),
+    ("QF", "VCC", "RC", "VBB"),
+    ("QM", "VCC", "MB", "ME"),
+)
+REPLICAS = ("Q1R", "Q2R")
+NPN_TRACKS = ("RM", "RC", "VCC", "RE", "RB", "CASTOP", "VBB", "MB", "ME")
+RESISTORS = (              # instance, size keys, bottom net, top net
+    ("RR", "replica_re", "VSS", "RE"),
+    ("RB", "base_resistor", "RB", "VBB"),
+    ("RA", "reference_top", "MB", "VCC"),
+    ("RBB", "reference_bottom", "ME", "MB"),
+)
+RESISTOR_GAP = 2.0
+RESISTOR_EDGE = 1.5
+RPPD_PSD_BEYOND = 0.61
+RPPD_PSD_SIDE = 0.18
+RPPD_HEAD_INSET = 0.07     # head Metal2 inside the body's width
+HEAD_REACH = 0.2           # drops reach this far past the body's end, into the head Metal2
+LEAST_DROP = 0.5
+RING_OVERLAP = 0.5
+
+ROW_WIDTH_MAX = 110.0      # the sinks and the PMOS mirror split into rows no wider than this
+
+# divider column
+RSIL_EDGE = 0.2
+TAP_HALF = 1.0
+PAD = 5.0
+PAD_PITCH = 7.5
+PAD_GAP = 2.0
+COLUMN_GAP = 3.0
+STACK = 4.0
+
+# caps
+CAP_OVERHANG = 4.5         # cap Metal5 beyond the ladder's left edge, over the VSS stacks
+CAP_GAP = 3.0
+STRAP = 3.0
+
+MIRROR_GAP = 1.0
+BRIDGE = 2.0
+BRIDGES = 3
+PAD_BELOW = 3.0            # IREF and VCC pads under the lowest track of the channel
+
+# least spacing per layer, for the short check before Magic runs
+SPACE = {"metal1": 0.18, "metal2": 0.21, "metal3": 0.21, "metal4": 0.21, "metal5": 0.21,
+         "metal6": 1.64, "metal7": 2.0}
+
+
+class Wiring:
+    """Routing painted by net and kept, so that a short between nets is refused before Magic runs."""
+
+    def __init__(self, script):
+        self.script = script
+        self.shapes = []
+
+    def keep(self, net, layer, rect):
+        if layer not in SPACE:
+            raise ValueError(f"no spacing is known for layer {layer!r}")
+        self.shapes.append((net, layer, rect))
+
+    def paint(self, net, layer, rect):
+        self.script.paint(layer, rect)
+        self.keep(net, layer, rect)
+
+    def stack(self, net, rect, top, bottom=0):
+        self.script.stack(rect, top, bottom)
+        for level in range(bottom, top + 1):
+            self.keep(net, f"metal{level + 1}", rect)
+
+    def shorts(self):
+        found = []
+        for index, (net, layer, rect) in enumerate(self.shapes):
+            space = SPACE[layer] - 1e-6
+            for other, other_layer, other_rect in self.shapes[index + 1:]:
+                if other == net or other_layer != layer:
+                    continue
+                if rect.x0 - space < other_rect.x1 and other_rect.x0 < rect.x1 + space and \
+                        rect.y0 - space < other_rect.y1 and other_rect.y0 < rect.y1 + space:
+                    found.append(f"{net} {rect} and {other} {other_rect} on {layer}")
+        return found
+
+
+@dataclass
+class Exit:
+    net: str
+    rect: Rect
+
+
+@dataclass
+class Band:
+    """An opening of the ladder: the room it needs, and how to draw it into a given inner rectangle."""
+    name: str
+    width: float
+    height: float
+    draw: object
+
+
+# unit patterns
+
+def spread(counts):
+    """Roles along a row, each spread evenly over the row."""
+    slots = [None] * sum(counts.values())
+    for role, count in sorted(counts.items(), key=lambda item: (item[1], item[0])):
+        free = [index for index, slot in enumerate(slots) if slot is None]
+        for step in range(count):
+            slots[free[int((step + 0.5) * len(free) / count)]] = role
+    return slots
+
+
+def split(slots, per_row):
+    """Slots dealt into as few rows as fit, round robin, so each row keeps the mix."""
+    rows = max(1, -(-len(slots) // per_row))
+    return [slots[index::rows] for index in range(rows)]
+
+
+def centroid(first, second, units):
+    """first and second alternating in mirrored pairs (A B B A ...)."""
+    pattern = []
+    for index in range(units):
+        pattern += [first, second] if index % 2 == 0 else [second, first]
+    return pattern
+
+
+def units_per_row(size):
+    _, length, fingers = size
+    span = mos.unit_width(length, fingers)
+    return max(1, int((ROW_WIDTH_MAX + mos.UNIT_GAP) / (span + mos.UNIT_GAP)))
+
+
+def sink_rows(params, per_row):
+    counts = {"VBB": params["follower_units"], "ME": params["reference_units"], "TAIL": params["tail_units"],
+              "CAS1": params["divider_units"]}
+    return [[mos.Unit("IREF", drain, "VSS") for drain in row] for row in split(spread(counts), per_row)]
+
+
+def pmos_mirror_rows(params, per_row):
+    counts = {"IOUT": params["pmos_diode_units"], "RC": params["pmos_replica_units"]}
+    return [[mos.Unit("IOUT", drain, "VCC") for drain in row] for row in split(spread(counts), per_row)]
+
+
+# bands
+
+def row_band(name, device, units, size, well_net=None, order=(), tie_vss=False):
+    """A band holding one mos row, with the ring room mos.ring_inner gives it."""
+    dry = mos.draw_row(Script("dry"), device, units, *size, name=name, well_net=well_net, order=order)
+    relative = mos.ring_inner(dry)
+
+    def draw(script, wiring, inner):
+        x, y = snap(inner.x0 - relative.x0), snap(inner.y0 - relative.y0)
+        row = mos.draw_row(script, device, units, *size, x=x, y=y, name=name, well_net=well_net, order=order)
+        if tie_vss:
+            mos.tie_to_ring(script, row, "VSS", inner)
+        exits = []
+        for tracks in (row.above, row.below):
+            for net, track in tracks.items():
+                wiring.keep(net, "metal3", track)
+                if net != "VSS":
+                    exits.append(Exit(net, track))
+        return exits, mos.clearance(row, inner)
+
+    return Band(name, relative.width, relative.height, draw)
+
+
+def mos_bands(params):
+    mirror = params["mirror"]
+    sink = (mirror["unit_width_um"], mirror["unit_length_um"], mirror["unit_fingers"])
+    pmos = tuple(params[f"pmos_unit_{key}"] for key in ("width_um", "length_um", "fingers"))
+    pair = tuple(params[f"pair_{key}"] for key in ("width_um", "length_um", "fingers"))
+    load = tuple(params[f"load_{key}"] for key in ("width_um", "length_um", "fingers"))
+    passing = tuple(params[f"pass_{key}"] for key in ("width_um", "length_um", "fingers"))
+
+    bands = [row_band(f"MS{index + 1}_", mos.NMOS, units, sink, order=("VSS",), tie_vss=True)
+             for index, units in enumerate(sink_rows(params, units_per_row(sink)))]
+    bands.append(row_band("MP", mos.NMOS, centroid(mos.Unit("CASTOP", "D1", "TAIL"), mos.Unit("MB", "G", "TAIL"),
+                                                   params["pair_units"]), pair, order=("TAIL",)))
+    bands.append(row_band("PL", mos.PMOS, centroid(mos.Unit("D1", "D1", "VCC"), mos.Unit("D1", "G", "VCC"),
+                                                   params["load_units"]), load, well_net="VCC", order=("VCC",)))
+    bands.append(row_band("PP", mos.PMOS, [mos.Unit("G", "CASTOP", "VCC")] * params["pass_units"], passing,
+                          well_net="VCC", order=("VCC",)))
+    bands += [row_band(f"PM{index + 1}_", mos.PMOS, units, pmos, well_net="VCC", order=("VCC",))
+              for index, units in enumerate(pmos_mirror_rows(params, units_per_row(pmos)))]
+    return bands
+
+
+def npn_band(npns):
+    """The npn13G2 in a row, each pin dropped on Metal2 to its own track below the row.
+
+    npns maps each instance of NPNS to its cell name and npn_geometry.
+    """
+    centres, cursor = {}, NPN_EDGE
+    for name, *_ in NPNS:
+        extent = npns[name][1]["extent"]
+        centres[name] = snap(cursor - (extent.x0 - ESCAPE_GAP - DROP))
+        cursor = centres[name] + extent.x1 + ESCAPE_GAP + DROP + NPN_GAP
+    bottom = min(geometry["extent"].y0 for _, geometry in npns.values())
+    top = max(geometry["extent"].y1 for _, geometry in npns.values()) + NPN_RING_MARGIN
+    tracks = {net: index for index, net in enumerate(NPN_TRACKS)}
+    lowest = bottom - TRACK_GAP - len(NPN_TRACKS) * (TRACK + TRACK_SPACE) + TRACK_SPACE
+    width = cursor - NPN_GAP + NPN_EDGE
+    height = top - (lowest - TRACK_GAP)
+
+    def draw(script, wiring, inner):
+        origin_y = snap(inner.y1 - top)
+
+        def track_y(net):
+            high = origin_y + bottom - TRACK_GAP - tracks[net] * (TRACK + TRACK_SPACE)
+            return high - TRACK, high
+
+        drops = {net: [] for net in NPN_TRACKS}
+        clearance = 0.0
+        for name, collector_net, base_net, emitter_net in NPNS:
+            cell, geometry = npns[name]
+            emitter, base, collector = geometry["E"], geometry["B"], geometry["C"]
+            left = geometry["extent"].x0 - ESCAPE_GAP - DROP
+            right = geometry["extent"].x1 + ESCAPE_GAP + DROP
+            x = inner.x0 + centres[name]
+            script.place(cell, name, x, origin_y)
+            body = geometry["extent"].shift(x, origin_y)
+            clearance = max(clearance, min(body.x0 - inner.x0, inner.x1 - body.x1, body.y0 - inner.y0,
+                                           inner.y1 - body.y1))
+
+            # emitter straight down on Metal2
+            low, _ = track_y(emitter_net)
+            drop = Rect(x + emitter.x0, low, x + emitter.x1, origin_y + (emitter.y0 + emitter.y1) / 2)
+            wiring.paint(emitter_net, "metal2", drop)
+            drops[emitter_net].append(drop)
+
+            # base plate under the bar, out to the left
+            plate = Rect(x + left, origin_y + base.y1 - BASE_PLATE, x + base.x1, origin_y + base.y1)
+            wiring.paint(base_net, "metal1", plate)
+            low, _ = track_y(base_net)
+            drop = Rect(x + left, low, x + left + DROP, plate.y1)
+            script.paint("via1", Rect(drop.x0, plate.y0, drop.x1, plate.y1))
+            wiring.paint(base_net, "metal2", drop)
+            drops[base_net].append(drop)
+
+            # collector plate over the bar, out to the right
+            plate = Rect(x + collector.x0, origin_y + collector.y0, x + right,
+                         origin_y + collector.y0 + COLLECTOR_PLATE)
+            wiring.paint(collector_net, "metal1", plate)
+            low, _ = track_y(collector_net)
+            drop = Rect(x + right - DROP, low, x + right, plate.y1)
+            script.paint("via1", Rect(drop.x0, plate.y0, drop.x1, plate.y1))
+            wiring.paint(collector_net, "metal2", drop)
+            drops[collector_net].append(drop)
+
+        exits = []
+        for net in NPN_TRACKS:
+            low, high = track_y(net)
+            track = Rect(min(drop.x0 for drop in drops[net]), low, max(drop.x1 for drop in drops[net]), high)
+            wiring.paint(net, "metal3", track)
+            for drop in drops[net]:
+                script.paint("via2", Rect(drop.x0, low, drop.x1, high))
+            if net != "RM":
+                exits.append(Exit(net, track))
+        return exits, clearance
+
+    return Band("npn", width, height, draw)
+
+
+def resistor_band(params):
+    """The four rppd standing side by side, bottom heads dropped to tracks below, top heads raised to tracks above."""
+    sizes = [(params[f"{key}_width_um"], params[f"{key}_length_um"]) for _, key, _, _ in RESISTORS]
+    below = [bottom for _, _, bottom, _ in RESISTORS if bottom != "VSS"]
+    above = [top for _, _, _, top in RESISTORS]
+    tallest = max(length for _, length in sizes) + 2 * RPPD_PSD_BEYOND
+    body_bottom = TRACK_GAP + len(below) * (TRACK + TRACK_SPACE) - TRACK_SPACE + TRACK_GAP + RPPD_PSD_BEYOND
+    above_low = body_bottom - RPPD_PSD_BEYOND + tallest + TRACK_GAP
+    height = above_low + len(above) * (TRACK + TRACK_SPACE) - TRACK_SPACE + TRACK_GAP
+    centres, x = [], RESISTOR_EDGE
+    for resistor_width, _ in sizes:
+        half = resistor_width / 2 + RPPD_PSD_SIDE
+        centres.append(snap(x + half))
+        x += 2 * half + RESISTOR_GAP
+    width = x - RESISTOR_GAP + RESISTOR_EDGE
+
+    def draw(script, wiring, inner):
+        tracks = {}
+        for index, net in enumerate(below):
+            low = inner.y0 + TRACK_GAP + (len(below) - 1 - index) * (TRACK + TRACK_SPACE)
+            tracks[("below", net)] = (low, low + TRACK)
+        for index, net in enumerate(above):
+            low = inner.y0 + above_low + index * (TRACK + TRACK_SPACE)
+            tracks[("above", net)] = (low, low + TRACK)
+        drops = {key: [] for key in tracks}
+
+        base = snap(inner.y0 + body_bottom)
+        for (name, _, bottom, top), (resistor_width, length), centre in zip(RESISTORS, sizes, centres):
+            x = inner.x0 + centre
+            script.gencell("rppd", name, x, base + length / 2, w=resistor_width, l=length, m=1, nx=1, bar=0,
+                           guard=0)
+            half = max(resistor_width / 2 - RPPD_HEAD_INSET, LEAST_DROP / 2)
+            if bottom == "VSS":
+                strap = Rect(x - resistor_width / 2 + 0.1, inner.y0 - RING_OVERLAP, x + resistor_width / 2 - 0.1,
+                             base - HEAD_REACH)
+                wiring.paint("VSS", "metal1", strap)
+            else:
+                low, _ = tracks[("below", bottom)]
+                drop = Rect(x - half, low, x + half, base - HEAD_REACH)
+                wiring.paint(bottom, "metal2", drop)
+                drops[("below", bottom)].append(drop)
+            _, high = tracks[("above", top)]
+            rise = Rect(x - half, base + length + HEAD_REACH, x + half, high)
+            wiring.paint(top, "metal2", rise)
+            drops[("above", top)].append(rise)
+
+        exits = []
+        for (side, net), (low, high) in tracks.items():
+            track = Rect(min(drop.x0 for drop in drops[(side, net)]), low, max(drop.x1 for drop in drops[(side, net)]),
+                         high)
+            wiring.paint(net, "metal3", track)
+            for drop in drops[(side, net)]:
+                script.paint("via2", Rect(drop.x0, low, drop.x1, high))
+            exits.append(Exit(net, track))
+        return exits, 0.0
+
+    return Band("resistors", width, height, draw)
+
+
+# the parts beside the ladder
+
+def trunk_positions(x0):
+    positions, x = {}, x0
+    for net in TRUNK_ORDER:
+        trunk_width = TRUNK_WIDTH.get(net, TRUNK_DEFAULT_WIDTH)
+        positions[net] = (x, x + trunk_width)
+        x += trunk_width + TRUNK_SPACE
+    return positions
+
+
+def landing(trunk, y, height=LANDING):
+    centre = (trunk[0] + trunk[1]) / 2
+    return Rect(centre - LANDING / 2, y, centre + LANDING / 2, y + height)
+
+
+def divider(script, wiring, params, x0, y0):
+    """rsil string from CAS1 up to CASTOP, with a pad at every tap; returns the pads and the CASTOP stack."""
+    resistor_width = params["divider_width_um"]
+    centre = snap(x0 + RSIL_EDGE + resistor_width / 2)
+    node_half = resistor_width / 2 - RPPD_HEAD_INSET
+    pad_x = centre + resistor_width / 2 + PAD_GAP
+    pads = {"VBB": Rect(pad_x, y0, pad_x + PAD, y0 + PAD)}
+
+    if len(params["divider_lengths_um"]) != params["cells"]:
+        raise design.ParameterError("bias_generator.divider_lengths_um", params["divider_lengths_um"],
+                                    f"{params['cells']} lengths, one per cell")
+    tap = y0 + PAD / 2 + PAD_PITCH
+    node_low = tap - TAP_HALF
+    for index, length in enumerate(params["divider_lengths_um"]):
+        net = f"CAS{index + 1}"
+        pads[net] = Rect(pad_x, tap - PAD / 2, pad_x + PAD, tap + PAD / 2)
+        bottom = snap(tap + TAP_HALF + 0.5)
+        node = Rect(centre - node_half, node_low, centre + node_half, bottom - HEAD_REACH)
+        wiring.paint(net, "metal2", node)
+        wiring.paint(net, "metal2", Rect(node.x1 - 0.5, tap - TAP_HALF, pad_x + 1.0, tap + TAP_HALF))
+        script.gencell("rsil", f"S{index + 1}", centre, bottom + length / 2, w=resistor_width, l=length, m=1,
+                       nx=1, bar=0, guard=0)
+        top = bottom + length
+        node_low = top + HEAD_REACH
+        tap = max(tap + PAD_PITCH, top + TAP_HALF + 0.5)
+
+    castop = Rect(centre - STACK / 2, node_low, centre + STACK / 2, node_low + STACK)
+    wiring.paint("CASTOP", "metal2", Rect(centre - node_half, node_low, centre + node_half, castop.y1))
+    wiring.stack("CASTOP", castop, 4, bottom=1)
+    for net, pad in pads.items():
+        wiring.stack(net, pad, 6, bottom=4 if net == "VBB" else 1)
+    return pads, castop
+
+
+def build(params, ring, mirror_gds, folder):
+    """Returns the Magic script for bias_generator.
+
+    The devices sit in bands stacked above the bias_mirror cell, each band in its own opening of
+    one ptap ladder ring. Every band brings its nets out to the right on Metal3 tracks, and one
+    Metal4 trunk per net runs up a channel beside the ladder. The MIM caps lie over the bands, and
+    the rsil divider with the VBB and CAS pads stands right of the channel. mirror_gds is the
+    built bias_mirror, and folder takes the PCell devices.
+    """
+    if not mirror_gds.is_file():
+        raise design.ParameterError("bias_mirror layout", str(mirror_gds), "a built GDS (make layouts)")
+    width = ring["width_um"]
+    drawn = {}
+
+    def pcell(kind, values):
+        key = (kind, tuple(sorted(values.items())))
+        if key not in drawn:
+            drawn[key] = devices.pcell_gds(kind, values, folder)
+        return drawn[key]
+
+    npns = {}
+    for name, *_ in NPNS:
+        # the replica pair runs at the cell's current density, the follower and the reference on one emitter
+        cell, path = pcell("npn13G2", {"Nx": params["replica_nx"] if name in REPLICAS else 1})
+        npns[name] = (cell, gds.npn_geometry(path))
+    caps = []
+    for name, key, top, bottom in (("CM", "miller_cap_width_um", "CASTOP", "G"),
+                                   ("CV", "vbb_cap_width_um", "VBB", "VSS"),
+                                   ("CR", "replica_cap_width_um", "RC", "VSS")):
+        side = f"{params[key]}u"
+        cap_name, cap_path = pcell("cmim", {"w": side, "l": side})
+        caps.append((name, cap_name, gds.mim_geometry(cap_path), top, bottom))
+    mirror = bias_mirror.build(params["mirror"], ring).regions
+
+    script = Script("bias_generator")
+    script.read_gds(mirror_gds)
+    for _, path in drawn.values():
+        script.read_gds(path)
+    script.begin()
+    wiring = Wiring(script)
+
+    # ladder of bands above the mirror
+    bands = mos_bands(params) + [npn_band(npns), resistor_band(params)]
+    ladder_width = snap(max(band.width for band in bands))
+    mirror_ring = mirror["ring"]
+    x0 = 0.0
+    y = snap(mirror_ring.y1 + MIRROR_GAP + width)
+    exits, rings, farthest = [], [], 0.0
+    for band in bands:
+        inner = Rect(x0 + width, y, x0 + width + ladder_width, snap(y + band.height))
+        band_exits, clearance = band.draw(script, wiring, inner)
+        if clearance > ring["clearance_max_um"]:
+            raise design.ParameterError("guard_ring.clearance_max_um", ring["clearance_max_um"],
+                                        f"at least {clearance:.2f} um, how far a device of band {band.name} "
+                                        f"sits from its ring")
+        farthest = max(farthest, clearance)
+        exits += band_exits
+        outer = guard_ring.draw(script, inner, width)
+        script.ring("metal1", outer, width)
+        for side in (Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+                     Rect(outer.x0, outer.y0, inner.x0, outer.y1), Rect(inner.x1, outer.y0, outer.x1, outer.y1)):
+            wiring.keep("VSS", "metal1", side)
+        rings.append(outer)
+        y = inner.y1 + width
+    ladder = rings[0].union(rings[-1])
+
+    # mirror below, its ring bridged to the ladder on Metal1
+    mirror_x, mirror_y = ladder.x0 - mirror_ring.x0, 0.0
+    script.place("bias_mirror", "XMIR", mirror_x, mirror_y)
+    mirror_outer = mirror_ring.shift(mirror_x, mirror_y)
+    span = min(mirror_outer.x1, ladder.x1) - ladder.x0 - BRIDGE
+    for index in range(BRIDGES):
+        left = snap(ladder.x0 + span * index / (BRIDGES - 1))
+        wiring.paint("VSS", "metal1", Rect(left, mirror_outer.y1 - RING_OVERLAP, left + BRIDGE,
+                                           ladder.y0 + RING_OVERLAP))
+    for net in ("IREF", "IOUT"):
+        track = mirror[net].shift(mirror_x, mirror_y)
+        wiring.keep(net, "metal3", track)
+        exits.append(Exit(net, track))
+
+    # channel: every exit runs on Metal3 to its trunk
+    trunks = trunk_positions(snap(ladder.x1 + CHANNEL_GAP))
+    spans = {net: [] for net in TRUNK_ORDER}
+    for exit in exits:
+        trunk = trunks[exit.net]
+        rect = exit.rect
+        wiring.paint(exit.net, "metal3", Rect(rect.x1 - 0.1, rect.y0, trunk[1], rect.y1))
+        script.paint("via3", Rect(trunk[0], rect.y0, trunk[1], rect.y1))
+        spans[exit.net] += [rect.y0, rect.y1]
+        if exit.net == "VCC":
+            # doubled on Metal4, since the pass devices' current runs along it
+            wiring.paint("VCC", "metal4", Rect(rect.x0, rect.y0, trunk[1], rect.y1))
+            script.paint("via3", Rect(rect.x0 + 0.2, rect.y0, rect.x1 - 0.2, rect.y1))
+
+    # caps over the ladder, from its top down
+    cap_top = ladder.y1
+    for name, cap_name, geometry, top_net, bottom_net in caps:
+        metal5 = geometry["Metal5"]
+        cap_x = snap(ladder.x0 - CAP_OVERHANG - metal5.x0)
+        cap_y = snap(cap_top - metal5.y1)
+        script.place(cap_name, name, cap_x, cap_y)
+        plate = metal5.shift(cap_x, cap_y)
+        top_plate = geometry["TopMetal1"].shift(cap_x, cap_y)
+        wiring.keep(bottom_net, "metal5", plate)
+        wiring.keep(top_net, "metal6", top_plate)
+
+        strap_y = snap(top_plate.y1 - 2 * STRAP)
+        pad = landing(trunks[top_net], strap_y, STRAP)
+        wiring.paint(top_net, "metal6", Rect(top_plate.x1 - 1.0, strap_y, pad.x1, strap_y + STRAP))
+        wiring.stack(top_net, pad, 5, bottom=3)
+        spans[top_net] += [pad.y0, pad.y1]
+        if bottom_net == "VSS":
+            low = max(plate.y0, ladder.y0) + 1.0
+            if low + STACK > min(plate.y1, ladder.y1) - 1.0:
+                raise design.ParameterError(f"bias_generator.{name}", plate,
+                                            "a cap that overlaps the ladder's side by a stack's height")
+            wiring.stack("VSS", Rect(ladder.x0 - CAP_OVERHANG + 0.5, low, ladder.x0 + RING_OVERLAP, low + STACK), 4)
+        else:
+            strap_y = snap(plate.y0 + 2 * STRAP)
+            pad = landing(trunks[bottom_net], strap_y, STRAP)
+            wiring.paint(bottom_net, "metal5", Rect(plate.x1 - 1.0, strap_y, pad.x1, strap_y + STRAP))
+            wiring.stack(bottom_net, pad, 4, bottom=3)
+            spans[bottom_net] += [pad.y0, pad.y1]
+        cap_top = plate.y0 - CAP_GAP
+
+    # divider, its pads on the right edge, VBB lowest
+    column_x = trunks[TRUNK_ORDER[-1]][1] + COLUMN_GAP
+    pads, castop = divider(script, wiring, params, column_x, ladder.y0)
+    for net, rect in (("VBB", pads["VBB"]), ("CAS1", pads["CAS1"]), ("CASTOP", castop)):
+        trunk = trunks[net]
+        middle = snap((rect.y0 + rect.y1) / 2)
+        strap = Rect(trunk[0], middle - STRAP / 2, rect.x0 + 1.0, middle + STRAP / 2)
+        wiring.paint(net, "metal5", strap)
+        script.paint("via4", Rect(trunk[0], strap.y0, trunk[1], strap.y1).grow(-0.1))
+        spans[net] += [strap.y0, strap.y1]
+
+    # IREF and VCC pads under the channel
+    lowest = min(exit.rect.y0 for exit in exits)
+    bottom_pads = {}
+    for net in ("IREF", "VCC"):
+        centre = sum(trunks[net]) / 2
+        pad = Rect(snap(centre - PAD / 2), snap(lowest - PAD_BELOW - PAD), snap(centre + PAD / 2),
+                   snap(lowest - PAD_BELOW))
+        wiring.stack(net, pad, 6, bottom=3)
+        spans[net] += [pad.y0, pad.y1]
+        bottom_pads[net] = pad
+
+    # trunks
+    for net, (left, right) in trunks.items():
+        if len(spans[net]) < 4:
+            raise ValueError(f"bias_generator: trunk {net} has fewer than two connections")
+        wiring.paint(net, "metal4", Rect(left, min(spans[net]), right, max(spans[net])))
+
+    shorts = wiring.shorts()
+    if shorts:
+        raise ValueError("bias_generator routing touches between nets: " + "; ".join(shorts[:5]))
+
+    script.regions.update(ladder=ladder, rings=rings, mirror=mirror_outer, trunks=trunks, pads=dict(pads),
+                          castop=castop, clearance=farthest)
+    script.regions["pads"].update(bottom_pads)
+
+    # ports
+    script.label("IREF", "metal7", bottom_pads["IREF"].grow(-1.0), port=1, direction="input")
+    script.label("VCC", "metal7", bottom_pads["VCC"].grow(-1.0), port=2)
+    script.label("VBB", "metal7", pads["VBB"].grow(-1.0), port=3, direction="output")
+    for index in range(params["cells"]):
+        net = f"CAS{index + 1}"
+        script.label(net, "metal7", pads[net].grow(-1.0), port=4 + index, direction="output")
+    script.label("VSS", "metal1", guard_ring.label_rect(rings[0], width), port=4 + params["cells"])
+    return script

@@ -1,0 +1,265 @@
+"""Guard-ring check: every npn13G2 and MOS device in a built GDS sits in a closed ptap ring tied to VSS.
+
+python -m saulen.checks.guard_ring [--design FILE] PATH ...   (a PATH is a GDS file or a folder of them)
+
+Devices are found on the flattened layout, as the kit's LVS deck derives them: an npn is a
+TRANS marker (in NWell too, so none is missed); a MOS device is an Activ island that GatPoly
+crosses outside TRANS, PolyRes and RES (so rppd, rsil and cmim are not devices here). A ring is a merged
+polygon of ptap (Activ and pSD, outside NWell, less GatPoly) with a hole that holds the device.
+A device passes when one such ring has contacts with Metal1 over them, that Metal1 carries a
+"VSS" text on Metal1 or joins one on Metal1, the ring is at least [guard_ring].width_um wide
+everywhere, and the shortest distance from the device's outline (the TRANS marker, the Activ
+island) to the ring's inner edge is at most [guard_ring].clearance_max_um.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import design, gds
+
+VSS = "VSS"
+LABEL_LAYERS = ("Metal1", "Metal1.pin", "Metal1.label")
+NO_RING = "no guard ring encloses it"
+
+
+class GdsError(Exception):
+    """A GDS that cannot be judged: missing, unreadable, or without one top cell."""
+
+
+@dataclass
+class Device:
+    kind: str
+    outline: kdb.Region
+    box: kdb.Box
+
+
+@dataclass
+class Verdict:
+    ok: bool
+    text: str
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path}: no such GDS file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GdsError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise GdsError(f"{path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+class Flat:
+    """The flattened layers of one top cell."""
+
+    def __init__(self, layout, top):
+        self.layout, self.top, self.dbu = layout, top, layout.dbu
+
+    def region(self, name):
+        index = self.layout.find_layer(*gds.LAYERS[name])
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def texts(self, names):
+        result = kdb.Texts()
+        for name in names:
+            index = self.layout.find_layer(*gds.LAYERS[name])
+            if index is not None:
+                result += kdb.Texts(self.top.begin_shapes_rec(index))
+        return result
+
+
+def find_devices(flat):
+    trans = flat.region("TRANS")
+    labels = flat.texts(["TEXT"])
+    found = []
+    for polygon in trans.each():
+        outline = kdb.Region(polygon)
+        names = sorted({text.string for text in labels.interacting(outline).each()
+                        if text.string.lower().startswith("npn")})
+        found.append(Device(names[0] if names else "npn", outline, polygon.bbox()))
+
+    activ, psd = flat.region("Activ"), flat.region("pSD")
+    resistor = flat.region("PolyRes") + flat.region("RES")
+    gate = (flat.region("GatPoly") & activ) - resistor - flat.region("TRANS")
+    thick = flat.region("ThickGateOx")
+    for polygon in activ.interacting(gate).each():
+        outline = kdb.Region(polygon)
+        gates = gate & outline
+        channel = "pmos" if (gates & psd).area() * 2 > gates.area() else "nmos"
+        oxide = "hv" if not (gates & thick).is_empty() else "lv"
+        found.append(Device(f"sg13_{oxide}_{channel}", outline, polygon.bbox()))
+    return sorted(found, key=lambda device: (device.box.center().y, device.box.center().x, device.kind))
+
+
+def _distance(device_edges, hole_edges):
+    best = None
+    for a in device_edges:
+        for b in hole_edges:
+            if a.intersects(b):
+                return 0.0
+            d = min(b.euclidian_distance(a.p1), b.euclidian_distance(a.p2),
+                    a.euclidian_distance(b.p1), a.euclidian_distance(b.p2))
+            best = d if best is None else min(best, d)
+    return best
+
+
+def _min_width(ring):
+    box = ring.bbox()
+    pairs = ring.width_check(max(box.width(), box.height()))
+    widths = [pair.distance() for pair in pairs.each()]
+    return min(widths) if widths else None
+
+
+class Rings:
+    """Closed ptap rings of one layout and what hangs on them."""
+
+    def __init__(self, flat):
+        self.flat = flat
+        ptap = (flat.region("Activ") & flat.region("pSD")) - flat.region("NWell") - flat.region("GatPoly")
+        self.polygons = [polygon for polygon in ptap.merged().each() if polygon.holes() > 0]
+        self.contacts = flat.region("Cont")
+        self.metal1 = flat.region("Metal1")
+        self.vss = flat.texts(LABEL_LAYERS).with_text(VSS, False)
+
+    def around(self, device):
+        """(hole area, ring polygon, hole) of every ring whose hole holds the device, innermost first."""
+        result = []
+        for polygon in self.polygons:
+            for index in range(polygon.holes()):
+                hole = kdb.SimplePolygon(list(polygon.each_point_hole(index)), True)
+                if (device.outline - kdb.Region(kdb.Polygon(hole))).is_empty():
+                    result.append((hole.area(), polygon, hole))
+        return sorted(result, key=lambda item: item[0])
+
+    def problems(self, device, polygon, hole, limits):
+        dbu = self.flat.dbu
+        ring = kdb.Region(polygon)
+        found = []
+        cuts = self.contacts.inside(ring)
+        metal = self.metal1.interacting(cuts)
+        if cuts.is_empty():
+            found.append("its ptap ring has no contacts")
+        elif metal.is_empty():
+            found.append("its ptap ring has no Metal1 over its contacts")
+        elif metal.interacting(self.vss).is_empty():
+            found.append(f"its ptap ring is not tied to {VSS} on Metal1")
+        width = _min_width(ring)
+        width_um = (width or 0) * dbu
+        if width is not None and width < round(limits["width_um"] / dbu):
+            found.append(f"ring {width_um:.3f} um wide, under width_um {limits['width_um']:g} um")
+        gap = _distance([edge for part in device.outline.each() for edge in part.each_edge()],
+                        list(hole.each_edge()))
+        gap_um = gap * dbu
+        if gap > round(limits["clearance_max_um"] / dbu) + 1e-6:
+            found.append(f"ring inner edge {gap_um:.3f} um from the device, over clearance_max_um "
+                         f"{limits['clearance_max_um']:g} um")
+        return found, width_um, gap_um
+
+
+def judge(device, rings, limits):
+    around = rings.around(device)
+    if not around:
+        return Verdict(False, f"FAIL: {NO_RING} (no closed ptap ring around it)")
+    judged = []
+    for _, polygon, hole in around:
+        found, width_um, gap_um = rings.problems(device, polygon, hole, limits)
+        if not found:
+            return Verdict(True, f"PASS: ptap ring {width_um:.3f} um wide, inner edge {gap_um:.3f} um away, "
+                                 f"tied to {VSS}")
+        judged.append(found)
+    contacted = [found for found in judged if "its ptap ring has no contacts" not in found]
+    if not contacted:
+        return Verdict(False, f"FAIL: {NO_RING} (the closed ptap ring around it has no contacts)")
+    return Verdict(False, "FAIL: " + "; ".join(contacted[0]))
+
+
+def check_file(path, limits):
+    """Lines for one GDS and its count of failed devices; raises GdsError."""
+    layout, top = read(path)
+    flat = Flat(layout, top)
+    devices = find_devices(flat)
+    name = Path(path).name
+    if not devices:
+        return [f"{name}: no npn13G2 or MOS device"], 0
+    rings = Rings(flat)
+    lines, failed = [], 0
+    for device in devices:
+        verdict = judge(device, rings, limits)
+        center = device.box.center()
+        lines.append(f"{name}: {device.kind} at ({center.x * flat.dbu:.3f}, {center.y * flat.dbu:.3f}) um: "
+                     f"{verdict.text}")
+        failed += not verdict.ok
+    return lines, failed
+
+
+def gds_files(paths):
+    """The GDS files named or held by the paths, and the errors for those that are missing or empty."""
+    files, errors = [], []
+    for path in map(Path, paths):
+        if path.is_dir():
+            held = sorted(path.glob("*.gds"))
+            if not held:
+                errors.append(f"{path}: no GDS file in this folder")
+            files += held
+        elif path.exists():
+            files.append(path)
+        else:
+            errors.append(f"{path}: no such GDS file")
+    return files, errors
+
+
+def run(paths, design_path=design.DESIGN_FILE, out=sys.stdout):
+    """Prints the report; returns the exit code."""
+    try:
+        limits = design.guard_ring(design.load(design_path))
+    except design.ParameterError as error:
+        print(f"{design_path}: {error}", file=out)
+        print("guard rings: FAIL (no limits)", file=out)
+        return 2
+    if not paths:
+        print("no GDS file or folder given", file=out)
+        print("guard rings: FAIL (no GDS)", file=out)
+        return 2
+    files, errors = gds_files(paths)
+    failed = 0
+    for path in files:
+        try:
+            lines, count = check_file(path, limits)
+        except GdsError as error:
+            errors.append(str(error))
+            continue
+        failed += count
+        for line in lines:
+            print(line, file=out)
+    for error in errors:
+        print(error, file=out)
+    if failed or errors:
+        unread = f", {len(errors)} GDS not read" if errors else ""
+        print(f"guard rings: FAIL ({failed} device{'s' if failed != 1 else ''}{unread})", file=out)
+        return 1
+    print("guard rings: PASS", file=out)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m saulen.checks.guard_ring",
+                                     description=__doc__.splitlines()[0])
+    parser.add_argument("paths", nargs="*", help="GDS files, or folders whose *.gds are all read")
+    parser.add_argument("--design", default=str(design.DESIGN_FILE), help="design file with [guard_ring]")
+    args = parser.parse_args(argv)
+    return run(args.paths, args.design)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

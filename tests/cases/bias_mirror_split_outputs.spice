@@ -1,0 +1,8 @@
+* outputs in two instances of four, with SI suffixes
+.subckt bias_mirror IREF IOUT VSS
+*.PININFO IREF:I IOUT:O VSS:B
+XM1 IREF IREF VSS VSS sg13_hv_nmos w=8e-6 l=1.5e-6 ng=2 m=2
+XM2 IOUT IREF VSS VSS sg13_hv_nmos w=8u l=1.5u ng=2 m=4
+XM4 IOUT IREF VSS VSS sg13_hv_nmos w=8u l=1.5u ng=2 m=4
+XM3 VSS VSS VSS VSS sg13_hv_nmos w=8e-6 l=1.5e-6 ng=2 m=2
+.ends

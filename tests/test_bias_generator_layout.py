@@ -1,0 +1,122 @@
+import subprocess
+from collections import Counter
+
+import klayout.db as kdb
+import pytest
+
+from saulen import build, design
+from saulen.cells import bias_generator
+from saulen.tcl import Rect, Script
+
+ROOT = build.ROOT
+GDS = ROOT / "build" / "gds" / "bias_generator.gds"
+MIRROR_GDS = ROOT / "build" / "gds" / "bias_mirror.gds"
+SIDE_MAX_UM = 300.0
+
+
+@pytest.fixture(scope="module")
+def layout():
+    subprocess.run(["make", "-s", "build/gds/bias_generator.gds"], cwd=ROOT, check=True)
+    result = kdb.Layout()
+    result.read(str(GDS))
+    return result
+
+
+@pytest.fixture(scope="module")
+def values():
+    return design.load()
+
+
+@pytest.fixture(scope="module")
+def params(values):
+    return design.bias_generator(values)
+
+
+def labels(layout, layer):
+    index = layout.find_layer(layer, 25)
+    if index is None:
+        return {}
+    return {shape.text_string: shape.text_dpos for shape in layout.top_cell().shapes(index).each() if shape.is_text()}
+
+
+# built layout
+
+def test_ports_sit_on_their_edges_in_order(layout, params):
+    box = layout.top_cell().dbbox()
+    pads = labels(layout, 134)
+    taps = [f"CAS{index + 1}" for index in range(params["cells"])]
+    assert set(pads) == {"IREF", "VCC", "VBB", *taps}
+    assert "VSS" in labels(layout, 8)
+
+    # VBB and the taps up the right edge, IREF and VCC along the bottom
+    right = ["VBB"] + taps
+    assert all(box.right - pads[name].x < bias_generator.PAD for name in right)
+    assert [pads[name].y for name in right] == sorted(pads[name].y for name in right)
+    assert all(pads[name].y - box.bottom < bias_generator.PAD for name in ("IREF", "VCC"))
+
+
+def test_device_counts_follow_the_design(layout, params):
+    found = Counter()
+    for instance in layout.top_cell().each_inst():
+        name = instance.cell.name
+        kind = next((kind for kind in ("sg13_hv_nmos", "sg13_hv_pmos", "npn13G2", "rppd", "rsil", "cmim",
+                                       "bias_mirror") if name.startswith(kind)), name)
+        found[kind] += 1
+    expected = {
+        "sg13_hv_nmos": params["follower_units"] + params["reference_units"] + params["tail_units"]
+        + params["divider_units"] + 2 * params["pair_units"],
+        "sg13_hv_pmos": params["pmos_diode_units"] + params["pmos_replica_units"] + 2 * params["load_units"]
+        + params["pass_units"],
+        "npn13G2": 4, "rppd": 4, "rsil": params["cells"], "cmim": 3, "bias_mirror": 1,
+    }
+    assert found == expected
+
+
+def test_block_fits(layout):
+    box = layout.top_cell().dbbox()
+    assert box.width() < SIDE_MAX_UM and box.height() < SIDE_MAX_UM
+
+
+# generator
+
+def test_rows_keep_every_unit():
+    counts = {"VBB": 10, "ME": 4, "TAIL": 2, "CAS1": 20}
+    rows = bias_generator.split(bias_generator.spread(counts), 19)
+    assert [len(row) for row in rows] == [18, 18]
+    assert Counter(role for row in rows for role in row) == counts
+    assert bias_generator.split(bias_generator.spread(counts), 36) == [bias_generator.spread(counts)]
+
+
+@pytest.mark.parametrize("gap, touching", [(0.21, False), (0.205, True)])
+@pytest.mark.parametrize("beside", [True, False])
+@pytest.mark.parametrize("first", ["A", "B"])
+def test_wiring_refuses_nets_closer_than_their_spacing(gap, touching, beside, first):
+    second = "B" if first == "A" else "A"
+    wiring = bias_generator.Wiring(Script("cell"))
+    wiring.paint(first, "metal2", Rect(0, 0, 1, 1))
+    wiring.paint(second, "metal2", Rect(1 + gap, 0, 2, 1) if beside else Rect(0, 1 + gap, 1, 2))
+    assert bool(wiring.shorts()) == touching
+
+
+def test_wiring_allows_one_net_and_other_layers():
+    wiring = bias_generator.Wiring(Script("cell"))
+    wiring.paint("A", "metal3", Rect(0, 0, 1, 1))
+    wiring.paint("A", "metal3", Rect(0.5, 0, 2, 1))
+    wiring.paint("B", "metal4", Rect(0, 0, 2, 1))
+    assert wiring.shorts() == []
+    with pytest.raises(ValueError, match="metal9"):
+        wiring.keep("A", "metal9", Rect(0, 0, 1, 1))
+
+
+def test_ring_clearance_is_held(layout, values, params, tmp_path):
+    ring = design.guard_ring(values)
+    farthest = bias_generator.build(params, ring, MIRROR_GDS, tmp_path).regions["clearance"]
+    assert farthest <= ring["clearance_max_um"]
+    bias_generator.build(params, dict(ring, clearance_max_um=farthest), MIRROR_GDS, tmp_path)
+    with pytest.raises(design.ParameterError, match="clearance_max_um"):
+        bias_generator.build(params, dict(ring, clearance_max_um=farthest - 0.01), MIRROR_GDS, tmp_path)
+
+
+def test_mirror_must_be_built_first(values, params, tmp_path):
+    with pytest.raises(design.ParameterError, match="bias_mirror layout"):
+        bias_generator.build(params, design.guard_ring(values), tmp_path / "bias_mirror.gds", tmp_path)

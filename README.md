@@ -11,9 +11,11 @@ Every cell is a Python generator that writes a Magic Tcl script, and Magic write
 | `gain_cell` | Q1 and Q2 (npn13G2, Nx = 8), Re of 25.93 ohm as two parallel rppd branches, 3 pF cap_cmim from CAS to VSS, guard ring | IN, OUT, CAS, VSS | drc, lvs, pex and its own bench |
 | `finger_resistor` | one rppd finger (19.2 by 19.965 um, 273.9 ohm) with 56 contacts per head and via stacks to TopMetal2, in a ptap ring | LINE, SUPPLY, VSS | drc, lvs, pex |
 | `termination` | six `finger_resistor` at 25 um pitch, strapped to a TopMetal2 VTERM bus | T1 to T6, VTERM, VSS | drc, lvs, pex, the termination_dc bench and the open_finger fault |
-| `guard_ring` | ptap ring of Activ, pSD, Cont and Metal1 | VSS | none of its own: it holds no device, so it is signed off inside every cell that uses it |
+| `bias_mirror` | sg13_hv_nmos mirror 1:5 (two diode and ten output units of w = 10 um, l = 2 um, one row with end dummies), guard ring | IREF, IOUT, VSS | drc, lvs, pex |
+| `bias_generator` | `bias_mirror`, PMOS mirror, Q1 and Q2 replica with its own Re and follower for VBB, VBE multiplier, CAS amplifier and rsil divider for CAS1 to CAS8, guard rings | IREF, VCC, VBB, CAS1 to CAS8, VSS | drc, lvs, pex, the operating_point and power_up benches |
+| `guard_ring` | ptap ring of Activ, pSD, Cont and Metal1 | VSS | none of its own: it holds no device, so it is signed off inside every cell that uses it, and `make check-guard-rings` holds every npn13G2 and MOS device to one |
 
-The other cells of the driver (`bias_mirror`, `bias_generator`, `driver40_core`, `driver40`) are not built yet. They are rows of `signoff/pending`.
+The cells are described in `doc/`, one datasheet each. The rest of the driver (`driver40_core`, `driver40`) is not built yet. It is in `signoff/pending`.
 
 ## Commands
 
@@ -22,7 +24,9 @@ These two commands do all the set-up on a fresh machine of the `chip` kind (Magi
 | Command | What it does |
 |---|---|
 | `make` | installs the package and numpy where they are missing, then builds every layout (`build/gds/`), netlist (`build/netlists/`) and the line ladders (`build/models/driver40_lines.spice`) from source |
-| `make check` | `make`, the unit tests (`pytest`), the re-simulation of the cell-count study's committed optimum (`make study-check`), `signoff run signoff/driver40.toml` whole, then prints `signoff/pending` |
+| `make check` | `make`, the unit tests (`pytest`), the re-simulation of the cell-count study's committed optimum (`make study-check`), the guard-ring check (`make check-guard-rings`), `signoff run signoff/driver40.toml` whole, then prints `signoff/pending` |
+
+`make check-guard-rings` alone holds every npn13G2 and MOS device in every built GDS to a closed ptap ring tied to VSS, at least `[guard_ring].width_um` wide and within `clearance_max_um` of the device (see the Guard-ring check page). The missing_guard_ring fault leaves the ring out of the gain cell and must fail it.
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
@@ -30,7 +34,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 The project needs the machine's `signoff` tool, which is its sign-off. `signoff run signoff/driver40.toml` checks drc, lvs and pex of every listed cell and simulates every bench row at the five corners of the specification on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`, the list of what is not met or not built yet.
 
-The specification's rows and corners are the locked copy in `signoff/driver40.limits.toml`, which is never edited here. Rows of our own (the gain cell's bench) are in `signoff/driver40.toml`.
+The specification's rows and corners are the locked copy in `signoff/driver40.limits.toml`, which is never edited here. Rows of our own (the gain cell's bench) are in `signoff/driver40.toml`. The bias generator's expected levels come from `saulen/bias.py`, whose equations are tested against a DC simulation of the schematic.
 
 ## Lines and studies
 
