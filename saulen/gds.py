@@ -1,5 +1,7 @@
 """Reading device geometry from GDS, and the layers Magic leaves out."""
 
+from pathlib import Path
+
 import klayout.db as kdb
 
 from .tcl import Rect
@@ -17,12 +19,23 @@ CUTS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4
         "TopVia1": (125, 0), "TopVia2": (133, 0)}
 
 
-def _read(path):
+class GdsError(ValueError):
+    pass
+
+
+def read(path):
+    """Layout and top cell of a GDS with exactly one top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path}: no such GDS file")
     layout = kdb.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GdsError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise ValueError(f"{path}: expected one top cell, found {len(tops)}")
+        raise GdsError(f"{path}: expected one top cell, found {len(tops)}")
     return layout, tops[0]
 
 
@@ -60,7 +73,7 @@ def count_cuts(layout, cell, name, rect=None):
 
 def npn_geometry(path):
     """Collector and base bars (Metal1 pins), emitter strip (Metal2 pin) and pSD extent."""
-    layout, cell = _read(path)
+    layout, cell = read(path)
     bars = sorted(_boxes(layout, cell, "Metal1.pin"), key=lambda rect: rect.y0)
     strips = _boxes(layout, cell, "Metal2.pin")
     if len(bars) != 2 or len(strips) != 1:
@@ -69,7 +82,7 @@ def npn_geometry(path):
 
 
 def mim_geometry(path):
-    layout, cell = _read(path)
+    layout, cell = read(path)
     return {"MIM": _extent(layout, cell, "MIM"), "Metal5": _extent(layout, cell, "Metal5"),
             "TopMetal1": _extent(layout, cell, "TopMetal1")}
 

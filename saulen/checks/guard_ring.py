@@ -1,15 +1,6 @@
-"""Guard-ring check: every npn13G2 and MOS device in a built GDS sits in a closed ptap ring tied to VSS.
+"""Guard-ring check: every npn13G2 and MOS device of a built GDS in a closed ptap ring tied to VSS.
 
 python -m saulen.checks.guard_ring [--design FILE] PATH ...   (a PATH is a GDS file or a folder of them)
-
-Devices are found on the flattened layout, as the kit's LVS deck derives them: an npn is a
-TRANS marker (in NWell too, so none is missed); a MOS device is an Activ island that GatPoly
-crosses outside TRANS, PolyRes and RES (so rppd, rsil and cmim are not devices here). A ring is a merged
-polygon of ptap (Activ and pSD, outside NWell, less GatPoly) with a hole that holds the device.
-A device passes when one such ring has contacts with Metal1 over them, that Metal1 carries a
-"VSS" text on Metal1 or joins one on Metal1, the ring is at least [guard_ring].width_um wide
-everywhere, and the shortest distance from the device's outline (the TRANS marker, the Activ
-island) to the ring's inner edge is at most [guard_ring].clearance_max_um.
 """
 
 import argparse
@@ -26,10 +17,6 @@ LABEL_LAYERS = ("Metal1", "Metal1.pin", "Metal1.label")
 NO_RING = "no guard ring encloses it"
 
 
-class GdsError(Exception):
-    """A GDS that cannot be judged: missing, unreadable, or without one top cell."""
-
-
 @dataclass
 class Device:
     kind: str
@@ -41,21 +28,6 @@ class Device:
 class Verdict:
     ok: bool
     text: str
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise GdsError(f"{path}: no such GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GdsError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise GdsError(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
 
 
 class Flat:
@@ -185,8 +157,8 @@ def judge(device, rings, limits):
 
 
 def check_file(path, limits):
-    """Lines for one GDS and its count of failed devices; raises GdsError."""
-    layout, top = read(path)
+    """Lines for one GDS and its count of failed devices; raises gds.GdsError."""
+    layout, top = gds.read(path)
     flat = Flat(layout, top)
     devices = find_devices(flat)
     name = Path(path).name
@@ -236,7 +208,7 @@ def run(paths, design_path=design.DESIGN_FILE, out=sys.stdout):
     for path in files:
         try:
             lines, count = check_file(path, limits)
-        except GdsError as error:
+        except gds.GdsError as error:
             errors.append(str(error))
             continue
         failed += count
