@@ -8,10 +8,9 @@ Xbias IREF VCC VBB CAS1 CAS2 CAS3 CAS4 CAS5 CAS6 CAS7 CAS8 VSS bias_generator
 Xcell IN OUTC CASC VSS gain_cell
 VGROUND VSS 0 0
 
-* VCC and IREF ramp up together; the operating point is the sweep's last step
-VRAMP RAMP 0 0
-BVCC VCC 0 V = {vdd} * v(ramp)
-BIREF 0 IREF I = 100u * v(ramp)
+* VCC and IREF ramp up together over 1 us; the operating point is read once it has settled
+BVCC VCC 0 V = {vdd} * min(time / 1u, 1)
+BIREF 0 IREF I = 100u * min(time / 1u, 1)
 
 * input line from its 50 ohm end resistor at VBB to tap 1
 RINEND VBB IEND 50
@@ -26,14 +25,17 @@ XIN1 I1 I2 VSS driver40_in
 VBASE I1 IN 0
 
 * output line with the bias tee at OUT, the termination at the near end. Rated operation holds
-* OUT at VCC through the tee and VTERM at VCC. Self-biased operation opens the tee and raises
-* VTERM alone until OUT sits at VCC, within 5 mV, so that the termination carries all the cell
-* current.
+* OUT at VCC through the tee and VTERM at VCC. Self-biased operation opens the tee, and an
+* integrator (time constant about 0.5 us) raises VTERM alone until OUT sits at VCC, so that the
+* termination carries all the cell current.
 .param self_biased = 0
 .param tee_ohm = {1m + self_biased * 1g}
 XO8 O8 OUT VSS driver40_out_8
 RTEE OUT VCC {tee_ohm}
-BVTERM VTERM 0 V = v(vcc) + {self_biased} * 1000 * (v(vcc) - v(out))
+BTRIM 0 TRIM I = {self_biased} * 2m * (v(vcc) - v(out))
+CTRIM TRIM 0 1n
+RTRIM TRIM 0 1g
+BVTERM VTERM 0 V = v(vcc) + v(trim)
 XO7 O7 O8 VSS driver40_out_7
 XO6 O6 O7 VSS driver40_out_6
 XO5 O5 O6 VSS driver40_out_5
@@ -76,10 +78,11 @@ BI8 I8 0 I = i(VBASE)
 
 .control
 
-* A plain op loses the npn13G2 thermal nodes in Newton at 85 C, so we sweep the supplies up
-* from zero and take the last step.
-dc VRAMP 0 1 0.002
-let last = length(v(vcc)) - 1
+* A plain op loses the npn13G2 thermal nodes in Newton at 85 C, and a DC sweep of the supplies
+* can stall where the bias turns on, so the supplies ramp up in a transient and the figures are
+* read at its end.
+tran 5n 6u
+let last = length(time) - 1
 
 * Q1's collector current is the current into OUT plus Q2's base current
 let cell_current_ma = 1e3 * (i(vcollector)[last] + i(vcas)[last])
@@ -88,6 +91,11 @@ let cell_q2_vce_v = v(outc)[last] - v(xcell.mid)[last]
 echo "cell_current_ma = $&cell_current_ma"
 echo "cell_q1_vce_v = $&cell_q1_vce_v"
 echo "cell_q2_vce_v = $&cell_q2_vce_v"
+
+* settling: the cell current's change over the last microsecond
+meas tran collector_5us_a find i(vcollector) at=5u
+let cell_settling_pct = 100 * abs(i(vcollector)[last] - collector_5us_a) / i(vcollector)[last]
+echo "cell_settling_pct = $&cell_settling_pct"
 
 * bias levels and the tap's offset against the line's own drop
 let vbb_v = v(vbb)[last]
@@ -102,18 +110,20 @@ echo "line_drop1_mv = $&line_drop1_mv"
 * self-biased operation, the bias untouched
 alterparam self_biased = 1
 reset
-dc VRAMP 0 1 0.002
-let last = length(v(vcc)) - 1
+tran 5n 10u
+let last = length(time) - 1
 let self_biased_cell_current_ma = 1e3 * (i(vcollector)[last] + i(vcas)[last])
 let self_biased_q1_vce_v = v(xcell.mid)[last] - v(xcell.emit)[last]
 let self_biased_q2_vce_v = v(outc)[last] - v(xcell.mid)[last]
 let self_biased_cas_drop_v = v(vcc)[last] - v(xbias.castop)[last]
 let self_biased_vterm_v = v(vterm)[last]
+let self_biased_out_error_mv = 1e3 * (v(out)[last] - v(vcc)[last])
 echo "self_biased_cell_current_ma = $&self_biased_cell_current_ma"
 echo "self_biased_q1_vce_v = $&self_biased_q1_vce_v"
 echo "self_biased_q2_vce_v = $&self_biased_q2_vce_v"
 echo "self_biased_cas_drop_v = $&self_biased_cas_drop_v"
 echo "self_biased_vterm_v = $&self_biased_vterm_v"
+echo "self_biased_out_error_mv = $&self_biased_out_error_mv"
 .endc
 
 .end
