@@ -32,6 +32,12 @@ def params(values):
     return design.bias_generator(values)
 
 
+@pytest.fixture(scope="module")
+def regions(layout, values, params, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("devices")
+    return bias_generator.build(params, design.guard_ring(values), MIRROR_GDS, folder).regions
+
+
 def labels(layout, layer):
     index = layout.find_layer(layer, 25)
     if index is None:
@@ -75,6 +81,25 @@ def test_device_counts_follow_the_design(layout, params):
 def test_block_fits(layout):
     box = layout.top_cell().dbbox()
     assert box.width() < SIDE_MAX_UM and box.height() < SIDE_MAX_UM
+
+
+def test_replica_resistor_sits_under_q1r(regions):
+    q1r, resistor = regions["replica"], regions["replica_resistor"]
+    assert (resistor.x0 + resistor.x1) / 2 == pytest.approx((q1r.x0 + q1r.x1) / 2)
+    assert 0 < q1r.y0 - resistor.y1 < 2.0
+
+
+def test_castop_label_marks_the_sense_point(layout, regions):
+    where = labels(layout, 10)["CASTOP"]
+    force, sense = regions["castop"], regions["sense"]
+    assert force.x0 < where.x < force.x1
+    assert force.y1 < where.y < sense.y0
+
+
+def test_vcc_sense_foot_clears_the_vcc_pad(regions):
+    foot, pad = regions["vcc_sense_foot"], regions["pads"]["VCC"]
+    assert foot.x0 - pad.x1 >= bias_generator.SPACE["metal6"] - 1e-6
+    assert pad.y0 <= foot.y0 and foot.y1 <= pad.y1
 
 
 # generator

@@ -6,13 +6,20 @@ from .. import design, devices, gds, mos
 from ..tcl import Rect, Script, snap
 from . import bias_mirror, guard_ring
 
-# trunks, left to right; VCC first, so its tracks can be doubled on Metal4 up to its trunk
-TRUNK_ORDER = ("VCC", "IOUT", "TAIL", "IREF", "D1", "G", "ME", "MB", "RE", "RB", "RC", "VBB", "CAS1", "CASTOP")
-TRUNK_WIDTH = {"VCC": 3.0}
+# Sense wires: the CAS amplifier's inputs and the reference's supply meet their nets at one point each
+# (the string's top, the VCC pad), so no load current flows along them.
+CASTOP_SENSE = "CASTOP_SENSE"
+VCC_SENSE = "VCC_SENSE"
+
+# trunks, left to right; VCC first, so its plates can run on Metal4 up to its trunk
+TRUNK_ORDER = ("VCC", VCC_SENSE, "IOUT", "TAIL", "IREF", "D1", "G", "ME", "MB", "RB", "RC", "VBB", "CAS1",
+               CASTOP_SENSE, "CASTOP")
+TRUNK_WIDTH = {"VCC": 5.0}
 TRUNK_DEFAULT_WIDTH = 2.0
 TRUNK_SPACE = 1.0
 CHANNEL_GAP = 1.5
 LANDING = 3.0
+VCC_PLATE = 9.8            # VCC's Metal4 over each band it feeds, short of the wide-line spacing rule
 
 # npn and resistor bands
 TRACK = 1.0
@@ -27,17 +34,19 @@ NPN_GAP = 1.0
 NPN_EDGE = 0.8
 NPNS = (                   # instance, collector, base, emitter
     ("Q1R", "RM", "RB", "RE"),
-    ("Q2R", "RC", "CASTOP", "RM"),
+    ("Q2R", "RC", CASTOP_SENSE, "RM"),
     ("QF", "VCC", "RC", "VBB"),
     ("QM", "VCC", "MB", "ME"),
 )
 REPLICAS = ("Q1R", "Q2R")
-NPN_TRACKS = ("RM", "RC", "VCC", "RE", "RB", "CASTOP", "VBB", "MB", "ME")
+NPN_TRACKS = ("RM", "RC", "VCC", "RB", CASTOP_SENSE, "VBB", "MB", "ME")
+REPLICA_GAP = 1.1          # Q1R's pSD to its emitter resistor's, as in the gain cell
+VIA_CLEAR = 0.6            # our Via1 this far past the body's end, clear of the head's own cuts
+# RA and RBB both drop to one MB track, so the reference current turns there and not through the MB trunk
 RESISTORS = (              # instance, size keys, bottom net, top net
-    ("RR", "replica_re", "VSS", "RE"),
     ("RB", "base_resistor", "RB", "VBB"),
-    ("RA", "reference_top", "MB", "VCC"),
-    ("RBB", "reference_bottom", "ME", "MB"),
+    ("RA", "reference_top", "MB", VCC_SENSE),
+    ("RBB", "reference_bottom", "MB", "ME"),
 )
 RESISTOR_GAP = 2.0
 RESISTOR_EDGE = 1.5
@@ -58,6 +67,8 @@ PAD_PITCH = 7.5
 PAD_GAP = 2.0
 COLUMN_GAP = 3.0
 STACK = 4.0
+SENSE_GAP = 1.0            # force stack to sense stack over the string's top
+SENSE_FOOT = 4.0           # VCC sense stack beside the VCC pad, wide enough for a TopVia2
 
 # caps
 CAP_OVERHANG = 4.5         # cap Metal5 beyond the ladder's left edge, over the VSS stacks
@@ -168,8 +179,12 @@ def pmos_mirror_rows(params, per_row):
 
 # bands
 
-def row_band(name, device, units, size, well_net=None, order=(), tie_vss=False):
-    """A band holding one mos row, with the ring room mos.ring_inner gives it."""
+def row_band(name, device, units, size, well_net=None, order=(), tie_vss=False, rename=None):
+    """A band holding one mos row, with the ring room mos.ring_inner gives it.
+
+    rename maps a net of the row to the wire its tracks leave on.
+    """
+    rename = rename or {}
     dry = mos.draw_row(Script("dry"), device, units, *size, name=name, well_net=well_net, order=order)
     relative = mos.ring_inner(dry)
 
@@ -181,6 +196,7 @@ def row_band(name, device, units, size, well_net=None, order=(), tie_vss=False):
         exits = []
         for tracks in (row.above, row.below):
             for net, track in tracks.items():
+                net = rename.get(net, net)
                 wiring.keep(net, "metal3", track)
                 if net != "VSS":
                     exits.append(Exit(net, track))
@@ -200,7 +216,8 @@ def mos_bands(params):
     bands = [row_band(f"MS{index + 1}_", mos.NMOS, units, sink, order=("VSS",), tie_vss=True)
              for index, units in enumerate(sink_rows(params, units_per_row(sink)))]
     bands.append(row_band("MP", mos.NMOS, centroid(mos.Unit("CASTOP", "D1", "TAIL"), mos.Unit("MB", "G", "TAIL"),
-                                                   params["pair_units"]), pair, order=("TAIL",)))
+                                                   params["pair_units"]), pair, order=("TAIL",),
+                          rename={"CASTOP": CASTOP_SENSE}))
     bands.append(row_band("PL", mos.PMOS, centroid(mos.Unit("D1", "D1", "VCC"), mos.Unit("D1", "G", "VCC"),
                                                    params["load_units"]), load, well_net="VCC", order=("VCC",)))
     bands.append(row_band("PP", mos.PMOS, [mos.Unit("G", "CASTOP", "VCC")] * params["pass_units"], passing,
@@ -210,8 +227,9 @@ def mos_bands(params):
     return bands
 
 
-def npn_band(npns):
-    """The npn13G2 in a row, each pin dropped on Metal2 to its own track below the row.
+def npn_band(npns, params):
+    """The npn13G2 in a row, the replica's emitter resistor right under Q1R, every other pin dropped on
+    Metal2 to its own track below the row.
 
     npns maps each instance of NPNS to its cell name and npn_geometry.
     """
@@ -220,7 +238,10 @@ def npn_band(npns):
         extent = npns[name][1]["extent"]
         centres[name] = snap(cursor - (extent.x0 - ESCAPE_GAP - DROP))
         cursor = centres[name] + extent.x1 + ESCAPE_GAP + DROP + NPN_GAP
-    bottom = min(geometry["extent"].y0 for _, geometry in npns.values())
+    resistor_width, resistor_length = params["replica_re_width_um"], params["replica_re_length_um"]
+    resistor_y = snap(npns["Q1R"][1]["extent"].y0 - REPLICA_GAP - RPPD_PSD_BEYOND - resistor_length / 2)
+    bottom = min(min(geometry["extent"].y0 for _, geometry in npns.values()),
+                 resistor_y - resistor_length / 2 - RPPD_PSD_BEYOND)
     top = max(geometry["extent"].y1 for _, geometry in npns.values()) + NPN_RING_MARGIN
     tracks = {net: index for index, net in enumerate(NPN_TRACKS)}
     lowest = bottom - TRACK_GAP - len(NPN_TRACKS) * (TRACK + TRACK_SPACE) + TRACK_SPACE
@@ -247,11 +268,15 @@ def npn_band(npns):
             clearance = max(clearance, min(body.x0 - inner.x0, inner.x1 - body.x1, body.y0 - inner.y0,
                                            inner.y1 - body.y1))
 
-            # emitter straight down on Metal2
-            low, _ = track_y(emitter_net)
-            drop = Rect(x + emitter.x0, low, x + emitter.x1, origin_y + (emitter.y0 + emitter.y1) / 2)
-            wiring.paint(emitter_net, "metal2", drop)
-            drops[emitter_net].append(drop)
+            if emitter_net == "RE":
+                replica_resistor(script, wiring, geometry, x, origin_y, resistor_y, resistor_width,
+                                 resistor_length, inner)
+            else:
+                # emitter straight down on Metal2
+                low, _ = track_y(emitter_net)
+                drop = Rect(x + emitter.x0, low, x + emitter.x1, origin_y + (emitter.y0 + emitter.y1) / 2)
+                wiring.paint(emitter_net, "metal2", drop)
+                drops[emitter_net].append(drop)
 
             # base plate under the bar, out to the left
             plate = Rect(x + left, origin_y + base.y1 - BASE_PLATE, x + base.x1, origin_y + base.y1)
@@ -286,11 +311,35 @@ def npn_band(npns):
     return Band("npn", width, height, draw)
 
 
+def replica_resistor(script, wiring, geometry, x, y, centre_y, width, length, inner):
+    """RR under Q1R: the emitter on a short Metal2 plate to its top head, its bottom head wide to the ring."""
+    emitter, base, extent = geometry["E"], geometry["B"], geometry["extent"]
+    middle = x + (emitter.x0 + emitter.x1) / 2
+    body = Rect(middle - width / 2, y + centre_y - length / 2, middle + width / 2, y + centre_y + length / 2)
+    script.gencell("rppd", "RR", middle, y + centre_y, w=width, l=length, m=1, nx=1, bar=0, guard=0)
+    script.regions.update(replica=extent.shift(x, y), replica_resistor=body)
+
+    # emitter plate down to the top head
+    wiring.paint("RE", "metal2", Rect(x + emitter.x0, body.y1 + HEAD_REACH, x + emitter.x1,
+                                      y + (emitter.y0 + emitter.y1) / 2))
+
+    # The head's own four Via1 cuts would carry the whole 1.25 mA, so a joint as wide as Q1R takes the
+    # plate down to the head's Metal1 through cuts of its own.
+    joint = Rect(x + extent.x0, body.y1 + HEAD_REACH, x + extent.x1, y + base.y1 - BASE_PLATE - SPACE["metal1"] - 0.05)
+    wiring.paint("RE", "metal1", joint)
+    wiring.paint("RE", "metal2", joint)
+    script.paint("via1", Rect(joint.x0 + 0.1, body.y1 + VIA_CLEAR, joint.x1 - 0.1, joint.y1 - 0.1))
+
+    # bottom head across to the ring's corner
+    wiring.paint("VSS", "metal1", Rect(inner.x0 - RING_OVERLAP, inner.y0 - RING_OVERLAP, body.x1 - 0.1,
+                                       body.y0 - HEAD_REACH))
+
+
 def resistor_band(params):
-    """The four rppd standing side by side, bottom heads dropped to tracks below, top heads raised to tracks above."""
+    """The rppd standing side by side, bottom heads dropped to tracks below, top heads raised to tracks above."""
     sizes = [(params[f"{key}_width_um"], params[f"{key}_length_um"]) for _, key, _, _ in RESISTORS]
-    below = [bottom for _, _, bottom, _ in RESISTORS if bottom != "VSS"]
-    above = [top for _, _, _, top in RESISTORS]
+    below = list(dict.fromkeys(bottom for _, _, bottom, _ in RESISTORS))
+    above = list(dict.fromkeys(top for _, _, _, top in RESISTORS))
     tallest = max(length for _, length in sizes) + 2 * RPPD_PSD_BEYOND
     body_bottom = TRACK_GAP + len(below) * (TRACK + TRACK_SPACE) - TRACK_SPACE + TRACK_GAP + RPPD_PSD_BEYOND
     above_low = body_bottom - RPPD_PSD_BEYOND + tallest + TRACK_GAP
@@ -318,15 +367,10 @@ def resistor_band(params):
             script.gencell("rppd", name, x, base + length / 2, w=resistor_width, l=length, m=1, nx=1, bar=0,
                            guard=0)
             half = max(resistor_width / 2 - RPPD_HEAD_INSET, LEAST_DROP / 2)
-            if bottom == "VSS":
-                strap = Rect(x - resistor_width / 2 + 0.1, inner.y0 - RING_OVERLAP, x + resistor_width / 2 - 0.1,
-                             base - HEAD_REACH)
-                wiring.paint("VSS", "metal1", strap)
-            else:
-                low, _ = tracks[("below", bottom)]
-                drop = Rect(x - half, low, x + half, base - HEAD_REACH)
-                wiring.paint(bottom, "metal2", drop)
-                drops[("below", bottom)].append(drop)
+            low, _ = tracks[("below", bottom)]
+            drop = Rect(x - half, low, x + half, base - HEAD_REACH)
+            wiring.paint(bottom, "metal2", drop)
+            drops[("below", bottom)].append(drop)
             _, high = tracks[("above", top)]
             rise = Rect(x - half, base + length + HEAD_REACH, x + half, high)
             wiring.paint(top, "metal2", rise)
@@ -351,6 +395,10 @@ def trunk_positions(x0):
     positions, x = {}, x0
     for net in TRUNK_ORDER:
         trunk_width = TRUNK_WIDTH.get(net, TRUNK_DEFAULT_WIDTH)
+        if net == VCC_SENSE:
+            # its foot keeps TopMetal1's spacing from the VCC pad
+            pad_right = sum(positions["VCC"]) / 2 + PAD / 2
+            x = snap(pad_right + SPACE["metal6"] + (SENSE_FOOT - trunk_width) / 2)
         positions[net] = (x, x + trunk_width)
         x += trunk_width + TRUNK_SPACE
     return positions
@@ -362,7 +410,12 @@ def landing(trunk, y, height=LANDING):
 
 
 def divider(script, wiring, params, x0, y0):
-    """rsil string from CAS1 up to CASTOP, with a pad at every tap; returns the pads and the CASTOP stack."""
+    """rsil string from CAS1 up to CASTOP, with a pad at every tap.
+
+    Returns the pads and the stacks the trunks land on. The string's current enters at the top through the
+    force stack and leaves at the bottom through the sink stack, so neither passes through a pad or through
+    the sense stack, which stands on the top node just above the force stack.
+    """
     resistor_width = params["divider_width_um"]
     centre = snap(x0 + RSIL_EDGE + resistor_width / 2)
     node_half = resistor_width / 2 - RPPD_HEAD_INSET
@@ -374,11 +427,16 @@ def divider(script, wiring, params, x0, y0):
                                     f"{params['cells']} lengths, one per cell")
     tap = y0 + PAD / 2 + PAD_PITCH
     node_low = tap - TAP_HALF
+    sink = Rect(centre - STACK / 2, node_low - STACK, centre + STACK / 2, node_low)
+    wiring.stack("CAS1", sink, 4)
+    node_low = sink.y0
     for index, length in enumerate(params["divider_lengths_um"]):
         net = f"CAS{index + 1}"
         pads[net] = Rect(pad_x, tap - PAD / 2, pad_x + PAD, tap + PAD / 2)
         bottom = snap(tap + TAP_HALF + 0.5)
+        # Metal1 as well as Metal2 over each node, so the current passes head to head without the heads' Via1
         node = Rect(centre - node_half, node_low, centre + node_half, bottom - HEAD_REACH)
+        wiring.paint(net, "metal1", node)
         wiring.paint(net, "metal2", node)
         wiring.paint(net, "metal2", Rect(node.x1 - 0.5, tap - TAP_HALF, pad_x + 1.0, tap + TAP_HALF))
         script.gencell("rsil", f"S{index + 1}", centre, bottom + length / 2, w=resistor_width, l=length, m=1,
@@ -387,12 +445,23 @@ def divider(script, wiring, params, x0, y0):
         node_low = top + HEAD_REACH
         tap = max(tap + PAD_PITCH, top + TAP_HALF + 0.5)
 
-    castop = Rect(centre - STACK / 2, node_low, centre + STACK / 2, node_low + STACK)
-    wiring.paint("CASTOP", "metal2", Rect(centre - node_half, node_low, centre + node_half, castop.y1))
-    wiring.stack("CASTOP", castop, 4, bottom=1)
+    # force stack down to Metal1, its Via1 (inset 0.1 by Script.stack) clear of the top head's own cuts
+    castop = Rect(centre - STACK / 2, top + VIA_CLEAR - 0.1, centre + STACK / 2, top + VIA_CLEAR - 0.1 + STACK)
+    sense = castop.shift(0, STACK + SENSE_GAP)
+    wiring.paint("CASTOP", "metal1", Rect(centre - node_half, node_low, centre + node_half, castop.y1))
+    wiring.paint("CASTOP", "metal2", Rect(centre - node_half, node_low, centre + node_half, sense.y1))
+    wiring.stack("CASTOP", castop, 4)
+    wiring.stack(CASTOP_SENSE, sense, 4, bottom=2)
+    script.paint("via2", sense.grow(-0.1))
+
+    # Magic extracts no wire resistance to an npn13G2 and ties Q2R's base to the net's labelled point, or
+    # without a label to a pass device's drain, so the label goes on the bare Metal2 where the sense stack meets
+    # CASTOP. A probe of CASTOP reads the same point.
+    script.label("CASTOP", "metal2", Rect(centre - STACK / 2, castop.y1 + 0.2, centre + STACK / 2, sense.y0 - 0.2))
+
     for net, pad in pads.items():
         wiring.stack(net, pad, 6, bottom=4 if net == "VBB" else 1)
-    return pads, castop
+    return pads, {"VBB": pads["VBB"], "CAS1": sink, "CASTOP": castop, CASTOP_SENSE: sense}
 
 
 def build(params, ring, mirror_gds, folder):
@@ -400,9 +469,10 @@ def build(params, ring, mirror_gds, folder):
 
     The devices sit in bands stacked above the bias_mirror cell, each band in its own opening of
     one ptap ladder ring. Every band brings its nets out to the right on Metal3 tracks, and one
-    Metal4 trunk per net runs up a channel beside the ladder. The MIM caps lie over the bands, and
-    the rsil divider with the VBB and CAS pads stands right of the channel. mirror_gds is the
-    built bias_mirror, and folder takes the PCell devices.
+    Metal4 trunk per net runs up a channel beside the ladder. The CAS amplifier's inputs and the
+    reference's VCC have trunks of their own, which meet CASTOP and VCC at one point each. The MIM
+    caps lie over the bands, and the rsil divider with the VBB and CAS pads stands right of the
+    channel. mirror_gds is the built bias_mirror, and folder takes the PCell devices.
     """
     if not mirror_gds.is_file():
         raise design.ParameterError("bias_mirror layout", str(mirror_gds), "a built GDS (make layouts)")
@@ -437,7 +507,7 @@ def build(params, ring, mirror_gds, folder):
     wiring = Wiring(script)
 
     # ladder of bands above the mirror
-    bands = mos_bands(params) + [npn_band(npns), resistor_band(params)]
+    bands = mos_bands(params) + [npn_band(npns, params), resistor_band(params)]
     ladder_width = snap(max(band.width for band in bands))
     mirror_ring = mirror["ring"]
     x0 = 0.0
@@ -475,6 +545,11 @@ def build(params, ring, mirror_gds, folder):
         wiring.keep(net, "metal3", track)
         exits.append(Exit(net, track))
 
+    # The replica's 1.25 mA returns along the ladder's left side, so the ring's Metal1 is stacked up to
+    # Metal4 there, from the mirror's ring to the top.
+    wiring.stack("VSS", Rect(ladder.x0 - CAP_OVERHANG + 0.5, mirror_outer.y0, ladder.x0 + RING_OVERLAP, ladder.y1),
+                 3)
+
     # channel: every exit runs on Metal3 to its trunk
     trunks = trunk_positions(snap(ladder.x1 + CHANNEL_GAP))
     spans = {net: [] for net in TRUNK_ORDER}
@@ -485,8 +560,8 @@ def build(params, ring, mirror_gds, folder):
         script.paint("via3", Rect(trunk[0], rect.y0, trunk[1], rect.y1))
         spans[exit.net] += [rect.y0, rect.y1]
         if exit.net == "VCC":
-            # doubled on Metal4, since the pass devices' current runs along it
-            wiring.paint("VCC", "metal4", Rect(rect.x0, rect.y0, trunk[1], rect.y1))
+            # a Metal4 plate over the row, since the mirror's and the pass devices' currents run along it
+            wiring.paint("VCC", "metal4", Rect(rect.x0, rect.y0, trunk[1], rect.y0 + VCC_PLATE))
             script.paint("via3", Rect(rect.x0 + 0.2, rect.y0, rect.x1 - 0.2, rect.y1))
 
     # caps over the ladder, from its top down
@@ -522,8 +597,8 @@ def build(params, ring, mirror_gds, folder):
 
     # divider, its pads on the right edge, VBB lowest
     column_x = trunks[TRUNK_ORDER[-1]][1] + COLUMN_GAP
-    pads, castop = divider(script, wiring, params, column_x, ladder.y0)
-    for net, rect in (("VBB", pads["VBB"]), ("CAS1", pads["CAS1"]), ("CASTOP", castop)):
+    pads, ends = divider(script, wiring, params, column_x, ladder.y0)
+    for net, rect in ends.items():
         trunk = trunks[net]
         middle = snap((rect.y0 + rect.y1) / 2)
         strap = Rect(trunk[0], middle - STRAP / 2, rect.x0 + 1.0, middle + STRAP / 2)
@@ -542,6 +617,17 @@ def build(params, ring, mirror_gds, folder):
         spans[net] += [pad.y0, pad.y1]
         bottom_pads[net] = pad
 
+    # the reference's VCC sense meets the VCC pad on TopMetal2 only
+    pad = bottom_pads["VCC"]
+    centre = sum(trunks[VCC_SENSE]) / 2
+    middle = (pad.y0 + pad.y1) / 2
+    foot = Rect(snap(centre - SENSE_FOOT / 2), snap(middle - SENSE_FOOT / 2), snap(centre + SENSE_FOOT / 2),
+                snap(middle + SENSE_FOOT / 2))
+    wiring.stack(VCC_SENSE, foot, 5, bottom=3)
+    script.paint("via6", foot.grow(-0.8))
+    wiring.paint("VCC", "metal7", Rect(pad.x0, pad.y0, foot.x1, pad.y1))
+    spans[VCC_SENSE] += [foot.y0, foot.y1]
+
     # trunks
     for net, (left, right) in trunks.items():
         if len(spans[net]) < 4:
@@ -553,8 +639,9 @@ def build(params, ring, mirror_gds, folder):
         raise ValueError("bias_generator routing touches between nets: " + "; ".join(shorts[:5]))
 
     script.regions.update(ladder=ladder, rings=rings, mirror=mirror_outer, trunks=trunks, pads=dict(pads),
-                          castop=castop, clearance=farthest)
+                          castop=ends["CASTOP"], sense=ends[CASTOP_SENSE], clearance=farthest)
     script.regions["pads"].update(bottom_pads)
+    script.regions["vcc_sense_foot"] = foot
 
     # ports
     script.label("IREF", "metal7", bottom_pads["IREF"].grow(-1.0), port=1, direction="input")
