@@ -49,6 +49,27 @@ follow it (see Limits). The string carries no signal from OUT.
 ``make check-guard-rings``. VTERM is not a port of the block, so self-biased operation, which
 raises VTERM alone, leaves the bias where it is.
 
+Layout
+------
+
+.. image:: views/bias_generator.png
+
+The block is 186.4 by 207.7 um (38729 um2 in the lvs figure). The mirror sits at the bottom left in its own ring, and a ladder
+of ptap rings above it holds the NMOS sink rows, the amplifier's pair, load and pass devices, the
+PMOS mirror rows, the four npn13G2 and the rppd. Each band brings its nets out to the right, to
+one Metal4 trunk per net, and the three cmim lie over the ladder. The rsil string and the
+TopMetal2 pads of VBB and CAS1 to CAS8 run up the right edge, with IREF and VCC at the bottom.
+
+Three paths carry current where a few ohms move the operating point, so they are drawn apart:
+
+- The replica's Re sits right under Q1R, joined by a short Metal2 plate, and its bottom head is
+  strapped wide to the ring, as in the gain cell. The extracted emitter path is 4.4 ohm, most of
+  it the contacts and Q1R's own emitter vias.
+- The amplifier senses CASTOP on its own wire, which meets the string only at the string's top
+  head, so the 1.4 mA of the pass devices does not shift the taps (0.9 mV left, against 28 mV
+  with one shared trunk).
+- RA's top has its own sense trunk to the VCC pad, so the drop is taken from VCC at the pad.
+
 Ports
 -----
 
@@ -96,14 +117,175 @@ offsets equal the line's drops, and a test holds the committed lengths to it.
 ``tests/test_bias.py`` compares the equations with a DC simulation of the schematic at typical
 and at both res corners (VBB and the drop within 10 mV, every offset within 5 %).
 
+Operating point
+---------------
+
+The operating_point testbench drives the extracted block with IREF from an ideal 100 uA source and
+hangs one extracted gain cell on VBB (through the input line and its 50 ohm end resistor) and on
+CAS1. CAS1 serves the near-end cell, whose tap sits lowest on the output line. The output line,
+the extension and the extracted termination are the line model's ladders, with OUT held at VCC by
+the bias tee. Copies of the cell's currents stand in for the other seven cells at their taps.
+The supplies ramp up in a transient and the figures are read once the cell current has settled
+(to better than 0.001 %). The self-biased run opens the bias tee and raises VTERM alone until OUT
+sits at VCC.
+
+Figures from ``signoff run signoff/driver40.toml`` at commit 5759270, on the extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - typical
+     - slow_hot_res_high
+     - slow_hot_res_low
+     - fast_cold_res_high
+     - fast_cold_res_low
+     - unit
+   * - cell current (tap 1)
+     - 9.53
+     - 9.31
+     - 9.28
+     - 9.66
+     - 9.59
+     - mA
+   * - Q1 VCE
+     - 0.786
+     - 0.666
+     - 0.733
+     - 0.871
+     - 0.930
+     - V
+   * - Q2 VCE
+     - 1.374
+     - 1.317
+     - 1.291
+     - 1.417
+     - 1.400
+     - V
+   * - VBB
+     - 1.163
+     - 1.161
+     - 1.120
+     - 1.187
+     - 1.144
+     - V
+   * - CAS drop (VCC to CASTOP)
+     - 0.491
+     - 0.465
+     - 0.462
+     - 0.503
+     - 0.502
+     - V
+   * - CAS1 offset
+     - 75.3
+     - 109.8
+     - 85.2
+     - 74.8
+     - 58.6
+     - mV
+   * - line drop at tap 1
+     - 71.0
+     - 109.4
+     - 107.8
+     - 44.9
+     - 44.3
+     - mV
+   * - self-biased Q2 VCE
+     - 1.509
+     - 1.526
+     - 1.499
+     - 1.501
+     - 1.483
+     - V
+   * - self-biased CAS drop
+     - 0.491
+     - 0.465
+     - 0.462
+     - 0.503
+     - 0.502
+     - V
+   * - self-biased VTERM
+     - 6.08
+     - 6.28
+     - 5.59
+     - 6.56
+     - 5.84
+     - V
+
+The cell_current row (8.5 to 11.5 mA, ten mismatch samples at typical) is met: 9.09 to 9.90 mA.
+The same samples on the schematic netlists (``signoff sim signoff/driver40.toml operating_point
+--schematic`` at commit 5660711, with the block's schematic as now) gave 9.64 to 10.66 mA, with
+10.00 mA at nominal typical. After extraction the cell runs about 0.47 mA low at typical because
+the gain cell's own emitter wiring (about 2 ohm to its Re plus about 1 ohm to VSS) has no
+counterpart in the replica.
+
+The self-biased CAS drop equals the rated one to 0.1 mV at every corner, so raising VTERM leaves
+the bias where it is. The tap-1 Q2 then sits at 1.48 to 1.53 V, because the near end is now the
+highest point of the line.
+
+Power-up
+--------
+
+The power_up testbench is the same circuit with VCC and IREF each ramped over 1 us, once VCC
+first and once IREF first, and run to 8 us. Our own rows in ``signoff/driver40.toml`` hold it to
+the breakdown table of the architecture. Figures from the same run at commit 5759270:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (limit)
+     - typical
+     - slow_hot_res_high
+     - slow_hot_res_low
+     - fast_cold_res_high
+     - fast_cold_res_low
+   * - settled current, VCC first against IREF first (1 %)
+     - 0.0032 %
+     - 0.0005 %
+     - 0.0004 %
+     - 0.0043 %
+     - 0.0043 %
+   * - largest VCB of any npn13G2 (3.8 V)
+     - 1.59 V
+     - 1.53 V
+     - 1.53 V
+     - 1.57 V
+     - 1.57 V
+   * - largest Q1 VCE above 1 mA (1.6 V)
+     - 1.18 V
+     - 1.01 V
+     - 1.07 V
+     - 1.31 V
+     - 1.37 V
+   * - largest cell current per emitter (3 mA)
+     - 1.20 mA
+     - 1.17 mA
+     - 1.17 mA
+     - 1.21 mA
+     - 1.20 mA
+
+With VCC up and IREF still at zero the bias stays off (0.3 uA of cell current). When IREF comes
+up, the follower QF charges VBB's decoupling at up to 0.8 mA with up to 2.3 V VCE. QF is not an
+input device, so the breakdown table holds it to BVCBO, which it meets. These two figures come
+from a scratch run of the power_up deck on the schematic with device-current probes, not part of
+CI.
+
 Limits
 ------
 
-- The offsets follow temperature but not TopMetal2's sheet corner. At slow_hot_res_low the tap-1
-  offset is about 26 mV short of the line's drop, and at fast_cold_res_high about 28 mV over. This
-  is listed as ``saulen:miss:cas_divider_sheet``.
+- The offsets follow temperature but not TopMetal2's sheet corner. On the extracted block the
+  tap-1 offset is 22.6 mV short of the line's drop at slow_hot_res_low and 30.0 mV over it at
+  fast_cold_res_high. This is listed as ``saulen:miss:cas_divider_sheet``.
+- After extraction the cell runs 3 to 7 % under 10 mA (see Operating point), because the
+  replica does not copy the gain cell's emitter wiring.
 - The CAS amplifier can only source. If the Q2 base currents reversed (a Q2 driven past BVCEO),
   CASTOP would rise.
-- Loop stability was checked with a 300 uA load step on CAS8 and on VBB in a scratch copy of the
-  power_up testbench, on the schematic with one cell's 3 pF on the CAS taps. Neither loop rang.
-  With all eight cells' 24 pF the CAS loop has not been simulated.
+- Without IREF the cells are off, so a loss of IREF in self-biased operation leaves every Q2
+  under VTERM (``saulen:miss:vterm_without_cell_current``). Power-down and IREF loss are not
+  simulated.
+- Loop stability was checked with a 300 uA load step on CAS8 and on VBB, in a scratch copy of the
+  power_up deck on the schematic, with one cell's 3 pF and again with 3 pF on every tap. Neither
+  loop rang. With all eight taps loaded the CAS loop overshot once at the slow-hot corners and
+  settled to 1 mV within 105 ns. This is not part of CI.

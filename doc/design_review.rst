@@ -52,7 +52,8 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
        tap, and ``test_tap_offsets_against_simulation`` holds the equations to a DC simulation of
        the schematic at typical and both res corners. The operating_point bench prints the tap-1
        offset beside the line's drop (``cas1_offset_mv``, ``line_drop1_mv``) and the cell's Q2 VCE
-       at every corner. The divider follows temperature but not TopMetal2's sheet corner
+       at every corner: on the extracted block at commit 5759270 the offset is 75.3 mV against a
+       71.0 mV drop at typical, and Q2 sits at 1.29 to 1.42 V. The divider follows temperature but not TopMetal2's sheet corner
        (``saulen:miss:cas_divider_sheet``, a strict xfail in ``tests/test_bias.py``). The least and
        largest Q2 VCE over every cell, and the distortion bench, come with driver40_core.
    * - 3
@@ -64,7 +65,8 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
        ``tests/test_bias.py::test_cas_drop_is_a_ratio`` (the equations move less than 5 mV over
        the res corners) and ``test_cas_drop_against_simulation`` (the schematic at typical and
        both res corners, within 10 mV). The operating_point bench prints ``cas_drop_v`` at every
-       corner on the extracted block.
+       corner on the extracted block: 0.462 and 0.465 V at the two slow-hot corners (res low and
+       high) and 0.502 and 0.503 V at the fast-cold ones (commit 5759270).
    * - 4
      - Line ladders written once at 27 C and typical sheet resistance under-read the line's DC
        drop by 22 % at 85 C.
@@ -84,8 +86,8 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
        ``termination`` in ``signoff run``, and the termination_dc bench measures to VTERM (see
        the Termination datasheet). The bias generator has no VTERM port, and the
        operating_point bench's self-biased run (VTERM raised alone until OUT sits at VCC) prints
-       ``self_biased_cas_drop_v`` equal to the rated ``cas_drop_v`` at every corner, with the
-       figures in the Bias generator datasheet.
+       ``self_biased_cas_drop_v`` equal to the rated ``cas_drop_v`` within 0.1 mV at every corner
+       (commit 5759270), with the figures in the Bias generator datasheet.
    * - 6
      - A 6.3 um output line is 14 % over its current rating at the upper edge of the
        cell_current row.
@@ -233,8 +235,8 @@ interlock on the termination current can only shorten the overstress. The bias_g
 operating_point bench (issue 5) must simulate power-up, power-down and IREF loss against the VCB
 limit.
 
-The bias generator as built turns the cells off when IREF is absent (0.3 uA of cell current in the
-power_up testbench with VCC up and IREF at zero), so neither the hold nor the clamp exists yet and
+The bias generator as built turns the cells off when IREF is absent (0.3 uA of cell current with
+VCC up and IREF at zero, in a scratch run of the power_up deck on the schematic), so neither the hold nor the clamp exists yet and
 the case stays open as ``saulen:miss:vterm_without_cell_current``. The power_up testbench ramps
 VCC and IREF up in both orders with VTERM tied to VCC. Power-down and IREF loss are not simulated
 yet.
