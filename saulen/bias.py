@@ -11,11 +11,9 @@ VBE_1MA_V = 0.8775
 VBE_PER_DECADE_V = 0.0873
 VBE_TC_V_PER_K = -1.4e-3
 
-# Q2 current gain at the rated VCE, typical, for the base currents that the divider carries
-Q2_BETA = 540.0
-
-# the kit's rppd temperature coefficient is small enough to leave out here
-RPPD_HEAD_SHARE = 0.0
+# npn13G2 current gain at typical, from the gain cell's Q2 at 10 mA and 1.37 V; used for every
+# base current here
+NPN_BETA = 540.0
 
 
 class BiasError(ValueError):
@@ -40,9 +38,8 @@ def vbb(params, res="typ", temp_c=27.0):
     current = params["replica_current_ma"]
     emitter = _rppd(params["replica_re_width_um"], params["replica_re_length_um"], res)
     base = _rppd(params["base_resistor_width_um"], params["base_resistor_length_um"], res)
-    beta = Q2_BETA
     return (vbe(current / params["replica_nx"], temp_c) + current * 1e-3 * emitter
-            + current * 1e-3 / beta * base)
+            + current * 1e-3 / NPN_BETA * base)
 
 
 def cas_drop(params, res="typ", temp_c=27.0):
@@ -91,7 +88,7 @@ def divider_currents(params, base_ma=None):
     """Current in each divider resistor, below CAS2 first: the sink plus the Q2 base currents above it."""
     cells = params["cells"]
     sink = params["divider_units"] * params["unit_current_ma"]
-    base = params["cell_current_ma"] / Q2_BETA if base_ma is None else base_ma
+    base = params["cell_current_ma"] / NPN_BETA if base_ma is None else base_ma
     return [sink + base * (index + 1) for index in range(cells)]
 
 
@@ -116,7 +113,8 @@ def divider_lengths(params, sheet_ohm=lines.TYPICAL_SHEET, temp_c=27.0):
         ohm = step / (current * 1e-3)
         length = (ohm - heads) * (width + pdk.RSIL_WIDTH_DELTA) / pdk.RSIL_SHEET_OHM
         if length < pdk.RSIL_MIN_LENGTH:
-            raise BiasError(f"a divider step of {ohm:.2f} ohm needs a narrower rsil than {width} um")
+            raise BiasError(f"a divider step of {ohm:.2f} ohm is below the {heads:.2f} ohm of the heads alone, "
+                            f"so it needs a wider rsil than {width} um")
         lengths.append(round(length / pdk.LAYOUT_GRID_UM) * pdk.LAYOUT_GRID_UM)
     return lengths
 

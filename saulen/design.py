@@ -274,13 +274,8 @@ def bias_mirror(design):
     return params
 
 
-BIAS_GENERATOR_SIZES = {
-    # key prefix: (device, has fingers)
-    "pmos_unit": (mos.PMOS, True),
-    "pair": (mos.NMOS, True),
-    "load": (mos.PMOS, True),
-    "pass": (mos.PMOS, True),
-}
+# MOS groups of the bias generator, by key prefix
+BIAS_GENERATOR_SIZES = {"pmos_unit": mos.PMOS, "pair": mos.NMOS, "load": mos.PMOS, "pass": mos.PMOS}
 
 
 def bias_generator(design):
@@ -311,7 +306,7 @@ def bias_generator(design):
         params[key] = _number(section, key, where, pdk.MIM_MIN_SIDE, math.sqrt(pdk.MIM_MAX_AREA_UM2))
 
     # MOS sizes, per finger as the generator draws them
-    for prefix, (device, _) in BIAS_GENERATOR_SIZES.items():
+    for prefix, device in BIAS_GENERATOR_SIZES.items():
         limits = mos.LIMITS[device]
         width = _number(section, f"{prefix}_width_um", where, limits["finger_width"][0], 200.0)
         length = _number(section, f"{prefix}_length_um", where, *limits["length"])

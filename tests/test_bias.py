@@ -36,7 +36,7 @@ def test_vbe_refuses_no_current():
 def test_vbb_by_hand(params):
     emitter = pdk.rppd_ohm(1.7, 1.09)
     base = pdk.rppd_ohm(0.5, 6.0)
-    expected = bias.vbe(1.25) + 1.25e-3 * emitter + 1.25e-3 / bias.Q2_BETA * base
+    expected = bias.vbe(1.25) + 1.25e-3 * emitter + 1.25e-3 / bias.NPN_BETA * base
     assert bias.vbb(params) == pytest.approx(expected)
     assert 1.10 < expected < 1.20
 
@@ -97,7 +97,7 @@ def test_committed_divider_is_the_sized_one(params):
 
 
 def test_divider_refuses_a_step_below_its_heads(params):
-    with pytest.raises(bias.BiasError, match="narrower"):
+    with pytest.raises(bias.BiasError, match="wider rsil"):
         bias.divider_lengths(dict(params, divider_width_um=2.0))
 
 
