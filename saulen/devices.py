@@ -47,7 +47,9 @@ def pcell_gds(pcell, params, folder):
     script = folder / f"{name}.py"
     script.write_text(PCELL_SCRIPT)
     job = json.dumps({"cell": name, "pcell": pcell, "params": params, "out": str(out.resolve())})
-    env = dict(os.environ, KLAYOUT_PATH=str(pdk.klayout_path()))
+    # no bytecode into the shared PDK tree; a KLayout run failed once to read a PCell source there
+    # while another KLayout ran
+    env = dict(os.environ, KLAYOUT_PATH=str(pdk.klayout_path()), PYTHONDONTWRITEBYTECODE="1")
     if out.exists():
         out.unlink()
     result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"job_text={job}"],
