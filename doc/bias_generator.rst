@@ -215,8 +215,7 @@ Figures from ``signoff run signoff/driver40.toml`` at commit 5759270, on the ext
 
 The cell_current row (8.5 to 11.5 mA, ten mismatch samples at typical) is met: 9.09 to 9.90 mA.
 The same samples on the schematic netlists (``signoff sim signoff/driver40.toml operating_point
---schematic`` at commit 5660711, with the block's schematic as now) gave 9.64 to 10.66 mA, with
-10.00 mA at nominal typical. After extraction the cell runs about 0.47 mA low at typical because
+--schematic`` at commit 8d3c835) give 9.65 to 10.66 mA, with 10.00 mA at nominal typical. After extraction the cell runs about 0.47 mA low at typical because
 the gain cell's own emitter wiring (about 2 ohm to its Re plus about 1 ohm to VSS) has no
 counterpart in the replica.
 
