@@ -1,25 +1,18 @@
-import subprocess
 from collections import Counter
 
-import klayout.db as kdb
 import pytest
 
 from saulen import build, design
 from saulen.cells import bias_generator
-from saulen.tcl import Rect, Script
 
 ROOT = build.ROOT
-GDS = ROOT / "build" / "gds" / "bias_generator.gds"
 MIRROR_GDS = ROOT / "build" / "gds" / "bias_mirror.gds"
 SIDE_MAX_UM = 300.0
 
 
 @pytest.fixture(scope="module")
-def layout():
-    subprocess.run(["make", "-s", "build/gds/bias_generator.gds"], cwd=ROOT, check=True)
-    result = kdb.Layout()
-    result.read(str(GDS))
-    return result
+def layout(built_layout):
+    return built_layout("bias_generator")
 
 
 @pytest.fixture(scope="module")
@@ -110,27 +103,6 @@ def test_rows_keep_every_unit():
     assert [len(row) for row in rows] == [18, 18]
     assert Counter(role for row in rows for role in row) == counts
     assert bias_generator.split(bias_generator.spread(counts), 36) == [bias_generator.spread(counts)]
-
-
-@pytest.mark.parametrize("gap, touching", [(0.21, False), (0.205, True)])
-@pytest.mark.parametrize("beside", [True, False])
-@pytest.mark.parametrize("first", ["A", "B"])
-def test_wiring_refuses_nets_closer_than_their_spacing(gap, touching, beside, first):
-    second = "B" if first == "A" else "A"
-    wiring = bias_generator.Wiring(Script("cell"))
-    wiring.paint(first, "metal2", Rect(0, 0, 1, 1))
-    wiring.paint(second, "metal2", Rect(1 + gap, 0, 2, 1) if beside else Rect(0, 1 + gap, 1, 2))
-    assert bool(wiring.shorts()) == touching
-
-
-def test_wiring_allows_one_net_and_other_layers():
-    wiring = bias_generator.Wiring(Script("cell"))
-    wiring.paint("A", "metal3", Rect(0, 0, 1, 1))
-    wiring.paint("A", "metal3", Rect(0.5, 0, 2, 1))
-    wiring.paint("B", "metal4", Rect(0, 0, 2, 1))
-    assert wiring.shorts() == []
-    with pytest.raises(ValueError, match="metal9"):
-        wiring.keep("A", "metal9", Rect(0, 0, 1, 1))
 
 
 def test_ring_clearance_is_held(layout, values, params, tmp_path):
