@@ -1,7 +1,6 @@
 import subprocess
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from saulen import build, design, gds, mos
@@ -190,11 +189,8 @@ def test_garbled_and_missing_netlists_raise():
 # layout
 
 @pytest.fixture(scope="module")
-def layout():
-    subprocess.run(["make", "-s", "build/gds/bias_mirror.gds"], cwd=ROOT, check=True)
-    result = kdb.Layout()
-    result.read(str(ROOT / "build" / "gds" / "bias_mirror.gds"))
-    return result
+def layout(built_layout):
+    return built_layout("bias_mirror")
 
 
 def test_every_unit_is_placed_inside_the_ring(layout):

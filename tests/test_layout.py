@@ -1,23 +1,16 @@
-import subprocess
-
 import klayout.db as kdb
 import pytest
 
 from saulen import build, design, gds, pdk
 
-ROOT = build.ROOT
-GDS = ROOT / "build" / "gds" / "gain_cell.gds"
 
 # per tap for 11.5 mA: 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1, 10 mA per TopVia2
 TAP_CUTS = {"Via1": 29, "Via2": 29, "Via3": 29, "Via4": 29, "TopVia1": 9, "TopVia2": 2}
 
 
 @pytest.fixture(scope="module")
-def layout():
-    subprocess.run(["make", "-s", "build/gds/gain_cell.gds"], cwd=ROOT, check=True)
-    result = kdb.Layout()
-    result.read(str(GDS))
-    return result
+def layout(built_layout):
+    return built_layout("gain_cell")
 
 
 @pytest.fixture(scope="module")
@@ -98,11 +91,8 @@ def test_extblock_fixup_refuses_bad_input(tmp_path):
 # termination
 
 @pytest.fixture(scope="module")
-def termination_layout():
-    subprocess.run(["make", "-s", "build/gds/termination.gds"], cwd=ROOT, check=True)
-    result = kdb.Layout()
-    result.read(str(ROOT / "build" / "gds" / "termination.gds"))
-    return result
+def termination_layout(built_layout):
+    return built_layout("termination")
 
 
 def test_taps_stay_apart_and_every_finger_reaches_the_bus(termination_layout):

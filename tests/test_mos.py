@@ -1,13 +1,9 @@
-import subprocess
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
 
 from saulen import design, mos
 from saulen.tcl import Script
 
-ROOT = Path(__file__).resolve().parents[1]
 
 A = mos.Unit("A", "X", "S")
 B = mos.Unit("B", "Y", "S")
@@ -121,10 +117,8 @@ def test_ring_ties_and_clearance():
 
 # what Magic's generator drew
 
-def test_generator_geometry_matches_the_model():
-    subprocess.run(["make", "-s", "build/gds/bias_mirror.gds"], cwd=ROOT, check=True)
-    layout = kdb.Layout()
-    layout.read(str(ROOT / "build" / "gds" / "bias_mirror.gds"))
+def test_generator_geometry_matches_the_model(built_layout):
+    layout = built_layout("bias_mirror")
     top = layout.cell("bias_mirror")
     first = min(top.each_inst(), key=lambda instance: instance.dcplx_trans.disp.x)
     cell = first.cell
