@@ -232,34 +232,39 @@ def bias(design):
     return {"cas_drop_v": _number(section, "cas_drop_v", where, 0.2, 1.2)}
 
 
+def _mos_group(section, where, prefix, device):
+    """Width, length and fingers of a MOS group, checked per finger as the generator draws them."""
+    limits = mos.LIMITS[device]
+    width = _number(section, f"{prefix}_width_um", where)
+    length = _number(section, f"{prefix}_length_um", where, *limits["length"])
+    fingers = _number(section, f"{prefix}_fingers", where, 1, 20, integer=True)
+    finger = width / fingers
+    low, high = limits["finger_width"]
+    if not low - 1e-9 <= finger <= high + 1e-9:
+        raise ParameterError(f"{where}.{prefix}_width_um", width,
+                             f"{low * fingers:g} to {high * fingers:g}, so that each of {fingers} fingers is "
+                             f"{low:g} to {high:g} um wide ({device})")
+    for key, value, shown in ((f"{prefix}_length_um", length, "a length"),
+                              (f"{prefix}_width_um", finger, "a finger width")):
+        steps = value / mos.SIZE_STEP
+        if abs(steps - round(steps)) > 1e-6:
+            raise ParameterError(f"{where}.{key}", section[key],
+                                 f"{shown} that is a multiple of {mos.SIZE_STEP:g} um, because the generator "
+                                 f"centres each finger on the {pdk.LAYOUT_GRID_UM:g} um layout grid")
+    return {f"{prefix}_width_um": width, f"{prefix}_length_um": length, f"{prefix}_fingers": fingers,
+            f"{prefix}_finger_um": round(finger / mos.SIZE_STEP) * mos.SIZE_STEP}
+
+
 def bias_mirror(design):
     """Checked bias_mirror parameters: sg13_hv_nmos units, the diode and the output ratio."""
     where = "bias_mirror"
     section = _table(design, where)
-    limits = mos.LIMITS[mos.NMOS]
     params = {
         "iref_ua": _number(section, "iref_ua", where, 1.0, 1000.0),
-        "unit_width_um": _number(section, "unit_width_um", where),
-        "unit_length_um": _number(section, "unit_length_um", where, *limits["length"]),
-        "unit_fingers": _number(section, "unit_fingers", where, 1, 20, integer=True),
         "diode_units": _number(section, "diode_units", where, 1, 8, integer=True),
         "ratio": _number(section, "ratio", where, 1, 20, integer=True),
     }
-
-    # fingers as the kit and the generator draw them
-    finger = params["unit_width_um"] / params["unit_fingers"]
-    low, high = limits["finger_width"]
-    if not low - 1e-9 <= finger <= high + 1e-9:
-        raise ParameterError(f"{where}.unit_width_um", params["unit_width_um"],
-                             f"{low * params['unit_fingers']:g} to {high * params['unit_fingers']:g}, so that each of "
-                             f"{params['unit_fingers']} fingers is {low:g} to {high:g} um wide ({mos.NMOS})")
-    for key, value in (("unit_length_um", params["unit_length_um"]), ("unit_width_um", finger)):
-        steps = value / mos.SIZE_STEP
-        if abs(steps - round(steps)) > 1e-6:
-            shown = "a length" if key == "unit_length_um" else "a finger width"
-            raise ParameterError(f"{where}.{key}", params[key],
-                                 f"{shown} that is a multiple of {mos.SIZE_STEP:g} um, because the generator "
-                                 f"centres each finger on the {pdk.LAYOUT_GRID_UM:g} um layout grid")
+    params.update(_mos_group(section, where, "unit", mos.NMOS))
 
     # one row, symmetric about its middle
     outputs = params["diode_units"] * params["ratio"]
@@ -267,7 +272,6 @@ def bias_mirror(design):
         raise ParameterError(f"{where}.ratio", params["ratio"],
                              f"an even ratio when diode_units ({params['diode_units']}) is odd, so that the "
                              f"row of diode and output units is symmetric")
-    params["finger_width_um"] = round(finger / mos.SIZE_STEP) * mos.SIZE_STEP
     params["output_units"] = outputs
     params["unit_current_ua"] = params["iref_ua"] / params["diode_units"]
     params["iout_ua"] = params["iref_ua"] * params["ratio"]
@@ -307,23 +311,7 @@ def bias_generator(design):
 
     # MOS sizes, per finger as the generator draws them
     for prefix, device in BIAS_GENERATOR_SIZES.items():
-        limits = mos.LIMITS[device]
-        width = _number(section, f"{prefix}_width_um", where, limits["finger_width"][0], 200.0)
-        length = _number(section, f"{prefix}_length_um", where, *limits["length"])
-        fingers = _number(section, f"{prefix}_fingers", where, 1, 20, integer=True)
-        finger = width / fingers
-        low, high = limits["finger_width"]
-        if not low - 1e-9 <= finger <= high + 1e-9:
-            raise ParameterError(f"{where}.{prefix}_width_um", width,
-                                 f"{low * fingers:g} to {high * fingers:g}, so that each of {fingers} fingers is "
-                                 f"{low:g} to {high:g} um wide ({device})")
-        for key, value in ((f"{prefix}_length_um", length), (f"{prefix}_width_um", finger)):
-            steps = value / mos.SIZE_STEP
-            if abs(steps - round(steps)) > 1e-6:
-                raise ParameterError(f"{where}.{key}", section[key],
-                                     f"a multiple of {mos.SIZE_STEP:g} um per finger, on the generator's grid")
-        params.update({f"{prefix}_width_um": width, f"{prefix}_length_um": length, f"{prefix}_fingers": fingers,
-                       f"{prefix}_finger_um": round(finger / mos.SIZE_STEP) * mos.SIZE_STEP})
+        params.update(_mos_group(section, where, prefix, device))
 
     # resistors on the layout grid
     _on_grid(params, [key for key in params if key.endswith(("_width_um", "_length_um"))

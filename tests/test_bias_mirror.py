@@ -31,7 +31,7 @@ def rejected(values, name):
 def test_committed_design_passes(values):
     params = design.bias_mirror(values)
     assert params["output_units"] == 10
-    assert params["finger_width_um"] == pytest.approx(5.0)
+    assert params["unit_finger_um"] == pytest.approx(5.0)
     assert params["unit_current_ua"] == pytest.approx(50.0)
     assert params["iout_ua"] == pytest.approx(500.0)
 

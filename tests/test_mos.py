@@ -134,4 +134,4 @@ def test_generator_geometry_matches_the_model(built_layout):
     for polygon in gates.each():
         box = polygon.bbox()
         assert (box.bottom + box.top) / 2 * layout.dbu + origin.y == pytest.approx(0.0, abs=1e-6)
-        assert box.height() * layout.dbu == pytest.approx(values["finger_width_um"])
+        assert box.height() * layout.dbu == pytest.approx(values["unit_finger_um"])
