@@ -5,8 +5,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-LAYOUTS := gain_cell finger_resistor termination bias_mirror bias_generator
-SCHEMATICS := guard_ring gain_cell finger_resistor termination bias_mirror bias_generator
+LAYOUTS := gain_cell finger_resistor termination bias_mirror bias_generator driver40_core
+SCHEMATICS := guard_ring gain_cell finger_resistor termination bias_mirror bias_generator driver40_core
 CONFIG := signoff/driver40.toml
 
 GDS := $(LAYOUTS:%=build/gds/%.gds)
@@ -14,7 +14,8 @@ NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
 LAYOUT_SOURCES := $(filter-out saulen/view.py saulen/netlist.py,$(wildcard saulen/*.py saulen/cells/*.py)) \
   designs/driver40.toml
 
-.PHONY: all install layouts netlists models views study study-check termination-study test check clean check-guard-rings
+.PHONY: all install layouts netlists models views study study-check termination-study test check clean check-guard-rings \
+  sparam-plot
 
 all: install layouts netlists models
 
@@ -33,6 +34,7 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 # blocks read their cells' built GDS
 build/gds/termination.gds: build/gds/finger_resistor.gds
 build/gds/bias_generator.gds: build/gds/bias_mirror.gds
+build/gds/driver40_core.gds: build/gds/gain_cell.gds build/gds/termination.gds build/gds/bias_generator.gds
 
 build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlists $(HOME)/.xschem
@@ -43,6 +45,9 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 build/netlists/termination.spice: xschem/finger_resistor.sch xschem/finger_resistor.sym
 build/netlists/bias_generator.spice: xschem/bias_mirror.sch xschem/bias_mirror.sym
+build/netlists/driver40_core.spice: xschem/gain_cell.sch xschem/gain_cell.sym xschem/termination.sch \
+  xschem/termination.sym xschem/finger_resistor.sch xschem/finger_resistor.sym xschem/bias_generator.sch \
+  xschem/bias_generator.sym xschem/bias_mirror.sch xschem/bias_mirror.sym
 
 models: build/models/driver40_lines.spice
 
@@ -63,6 +68,10 @@ termination-study: install layouts
 
 study-check: install netlists
 	$(PYTHON) -m saulen.studies.cell_count --check
+
+# reads the Touchstone files that the sparam bench of the last signoff run wrote
+sparam-plot: install
+	$(PYTHON) -m saulen.measure.plot build/sparam doc/views/driver40_sparam.png
 
 # every npn13G2 and MOS device of every built GDS in a closed ptap ring tied to VSS
 check-guard-rings: layouts

@@ -12,8 +12,9 @@ VGROUND VSS 0 0
 BVCC VCC 0 V = {vdd} * min(time / 1u, 1)
 BIREF 0 IREF I = 100u * min(time / 1u, 1)
 
-* input line from its 50 ohm end resistor at VBB to tap 1
+* input line from its 50 ohm end resistor at VBB to tap 1, and the core's VBB load
 RINEND VBB IEND 50
+XRLOAD VBB VSS VSS rppd w=4u l=5.9u m=1 b=0
 XIN8 I8 IEND VSS driver40_in_end
 XIN7 I7 I8 VSS driver40_in
 XIN6 I6 I7 VSS driver40_in

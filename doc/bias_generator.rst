@@ -20,8 +20,9 @@ Nx = 1, Q1R's emitter resistor is the cell's Re scaled by its Nx (one rppd 1.7 u
 1.09 um long, 207.3 ohm against 8 x 25.97 ohm, with five contacts per head for its 1.25 mA), and
 Q2R's base sits on CASTOP, so Q1R sees the collector voltage of a cell. The replica collector (RC) drives the follower QF, whose emitter is VBB, and VBB returns
 to Q1R's base. The loop settles where Q1R carries exactly the PMOS current, so a cell of Nx = 8 on
-VBB carries 8 x 1.25 = 10 mA. QF carries the input line's base currents, and a 0.5 mA sink keeps
-it conducting. A 2.4 pF cmim on RC sets the loop's dominant pole, and VBB has 2.4 pF of its own.
+VBB carries 8 x 1.25 = 10 mA. QF (Nx = 2) carries the input line's base currents, a 0.5 mA sink
+and, in driver40_core, the 2.9 mA of the VBB load resistor there, which keeps its output impedance
+a few ohms down to 0.1 GHz (see the Driver core datasheet). A 2.4 pF cmim on RC sets the loop's dominant pole, and VBB has 2.4 pF of its own.
 
 The base resistor RB (3.2 kohm) raises VBB over the replica's base by the replica's base current
 times 3.2 kohm. That is the drop that eight cells' base currents make in the input line's 50 ohm

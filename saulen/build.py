@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import design, gds, magic, pdk
-from .cells import bias_generator, bias_mirror, finger_resistor, gain_cell, termination
+from .cells import bias_generator, bias_mirror, driver40_core, finger_resistor, gain_cell, termination
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -19,6 +19,9 @@ GENERATORS = {
     "bias_mirror": lambda values: bias_mirror.build(design.bias_mirror(values), design.guard_ring(values)),
     "bias_generator": lambda values: bias_generator.build(design.bias_generator(values), design.guard_ring(values),
                                                           BUILD / "gds" / "bias_mirror.gds", BUILD / "devices"),
+    "driver40_core": lambda values: driver40_core.build(design.driver40_core(values), BUILD / "gds" / "gain_cell.gds",
+                                                        BUILD / "gds" / "termination.gds",
+                                                        BUILD / "gds" / "bias_generator.gds", BUILD / "devices"),
 }
 
 

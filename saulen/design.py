@@ -292,6 +292,7 @@ def bias_generator(design):
     params = {
         "input_termination_ohm": _number(section, "input_termination_ohm", where, 1.0, 1000.0),
         "replica_nx": _number(section, "replica_nx", where, *pdk.NPN_NX_RANGE, integer=True),
+        "follower_nx": _number(section, "follower_nx", where, *pdk.NPN_NX_RANGE, integer=True),
         "replica_re_width_um": _number(section, "replica_re_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
         "replica_re_length_um": _number(section, "replica_re_length_um", where, pdk.RPPD_MIN_LENGTH, 50.0),
         "base_resistor_width_um": _number(section, "base_resistor_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
@@ -360,4 +361,42 @@ def bias_generator(design):
                              f"{params['replica_current_ma']:.2f} mA at {pdk.CONTACT_MA} mA each")
     params.update(cells=cells, nx=cell["nx"], re_ohm=cell["re_ohm"], mirror=mirror, line=line,
                   cas_drop_v=bias(design)["cas_drop_v"])
+    return params
+
+
+def driver40_core(design):
+    """Checked core parameters, with the cells, the lines and the bias generator they place."""
+    where = "driver40_core"
+    section = _table(design, where)
+    params = {
+        "input_lane_um": _number(section, "input_lane_um", where, 10.0, 200.0),
+        "output_lane_um": _number(section, "output_lane_um", where, 20.0, 400.0),
+        "vbb_caps": _number(section, "vbb_caps", where, 1, 10, integer=True),
+        "vterm_caps": _number(section, "vterm_caps", where, 1, 10, integer=True),
+    }
+    for prefix in ("input_termination", "vbb_load", "vbb_damping", "vterm_damping", "vterm_bleeder"):
+        params[f"{prefix}_width_um"] = _number(section, f"{prefix}_width_um", where, pdk.RPPD_MIN_WIDTH, 100.0)
+        params[f"{prefix}_length_um"] = _number(section, f"{prefix}_length_um", where, pdk.RPPD_MIN_LENGTH, 100.0)
+    for key in ("vbb_cap_side_um", "vterm_cap_side_um"):
+        params[key] = _number(section, key, where, pdk.MIM_MIN_SIDE, math.sqrt(pdk.MIM_MAX_AREA_UM2))
+    _on_grid(params, [key for key in params if key.endswith(("_width_um", "_length_um", "_side_um"))], where)
+
+    # the input line's end resistor is the one the bias generator's base resistor copies
+    generator = bias_generator(design)
+    drawn = pdk.rppd_ohm(params["input_termination_width_um"], params["input_termination_length_um"])
+    wanted = generator["input_termination_ohm"]
+    if abs(drawn - wanted) > 0.01 * wanted:
+        raise ParameterError(f"{where}.input_termination_length_um", params["input_termination_length_um"],
+                             f"a length that gives {wanted:g} ohm at {params['input_termination_width_um']} um "
+                             f"(it gives {drawn:.1f})")
+
+    # the VBB load's heads carry its current at the highest VBB
+    load_ma = 1.3 / pdk.rppd_ohm(params["vbb_load_width_um"], params["vbb_load_length_um"]) * 1e3
+    contacts = pdk.rppd_contacts_per_head(params["vbb_load_width_um"])
+    if contacts * pdk.CONTACT_MA < load_ma:
+        raise ParameterError(f"{where}.vbb_load_width_um", params["vbb_load_width_um"],
+                             f"a width whose {contacts} contacts per head carry {load_ma:.2f} mA")
+    params["vbb_load_ma"] = load_ma
+    params.update(cells=generator["cells"], line=generator["line"], generator=generator,
+                  cell=gain_cell(design), termination=termination(design))
     return params

@@ -9,7 +9,7 @@ from .tcl import Rect
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "pSD": (14, 0), "Via1": (19, 0), "MIM": (36, 0),
-    "Metal5": (67, 0), "EXTBlock": (111, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "EXTBlock": (111, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
     # for the guard-ring check (saulen.checks.guard_ring): wells, device markers, labels
     "NWell": (31, 0), "ThickGateOx": (44, 0), "TRANS": (26, 0), "EmWind": (33, 0),
     "PolyRes": (128, 0), "RES": (24, 0), "SalBlock": (28, 0), "TEXT": (63, 0),
@@ -106,3 +106,38 @@ def add_extblock(path, prefix="rppd"):
         touched += 1
     layout.write(str(path))
     return touched
+
+
+
+def labels(path):
+    """Each label of the top cell: its drawn layer number and point, in um."""
+    layout, cell = read(path)
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 25:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                found[shape.text.string] = (info.layer, point.x * layout.dbu, point.y * layout.dbu)
+    return found
+
+
+def shape_at(path, layer, x, y):
+    """Bounding box of the merged shape of one drawn layer (number) that holds a point, in um."""
+    layout, cell = read(path)
+    metal = layout.find_layer(layer, 0)
+    if metal is None:
+        raise GdsError(f"{path}: no layer {layer}/0")
+    point = kdb.Point(round(x / layout.dbu), round(y / layout.dbu))
+    under = [polygon for polygon in kdb.Region(cell.begin_shapes_rec(metal)).merged().each() if polygon.inside(point)]
+    if len(under) != 1:
+        raise GdsError(f"{path}: no single {layer}/0 shape at ({x:g}, {y:g})")
+    box = under[0].bbox()
+    return Rect(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
+
+
+def ports(path):
+    """Each label of the top cell: its drawn layer number and the bounding box of the shape under it."""
+    return {name: (layer, shape_at(path, layer, x, y)) for name, (layer, x, y) in labels(path).items()}

@@ -124,6 +124,9 @@ def read_netlist(path):
         elif card == ".ends":
             if not current:
                 raise ValueError(f"{path}:{number}: .ends without .subckt")
+            if current.name in subcircuits:
+                raise ValueError(f"{path}:{current.line}: .subckt {current.name} again, "
+                                 f"first at line {subcircuits[current.name].line}")
             subcircuits[current.name] = current
             current = None
         elif card in (".global", ".end"):
@@ -382,7 +385,7 @@ def _bias_generator_roles(params):
         one("replica Re", "rppd", ["RE", "VSS", "VSS"], drawn("replica_re_width_um", "replica_re_length_um")),
         one("base resistor", "rppd", ["VBB", "RB", "VSS"],
             drawn("base_resistor_width_um", "base_resistor_length_um")),
-        one("follower QF", "npn13G2", ["VCC", "RC", "VBB", "VSS"], single),
+        one("follower QF", "npn13G2", ["VCC", "RC", "VBB", "VSS"], ("npn", params["follower_nx"], f"{where}.follower_nx is")),
         sink("follower", "VBB", "follower_units"),
         one("replica collector cap", "cap_cmim", ["RC", "VSS"], drawn("replica_cap_width_um")),
         one("VBB cap", "cap_cmim", ["VBB", "VSS"], drawn("vbb_cap_width_um")),
@@ -444,22 +447,16 @@ def _role_size(device, role):
     return found
 
 
-def check_bias_generator(netlist_path, design_path):
-    """Differences between the bias_generator netlist and [bias_generator] of the design file."""
-    params = parameters.bias_generator(parameters.load(design_path))
-    cell = read_subcircuit(netlist_path, "bias_generator")
-    taps = [f"CAS{index + 1}" for index in range(params["cells"])]
-    mismatches = _ports(cell, ["IREF", "VCC", "VBB"] + taps + ["VSS"])
-
-    # every device to its role by model and nodes
-    roles = _bias_generator_roles(params)
+def _match_roles(cell, roles):
+    """Every device of a cell to its role by model and nodes, then each role's size and count."""
+    mismatches = []
     by_nodes = {(role.model.lower(), tuple(role.nodes)): role for role in roles}
     found = {role.label: [] for role in roles}
     for device in cell.devices:
         role = by_nodes.get((device.model.lower(), tuple(device.nodes)))
         if role is None:
             mismatches.append(f"{device.name} (line {device.line}) is a {device.model} on "
-                              f"{' '.join(device.nodes)}, which is no bias_generator device")
+                              f"{' '.join(device.nodes)}, which is no {cell.name} device")
             continue
         found[role.label].append(device)
         mismatches += _role_size(device, role)
@@ -469,6 +466,76 @@ def check_bias_generator(netlist_path, design_path):
         if count != role.count:
             noun = "units" if role.size[:1] == ("mos",) else "devices"
             mismatches.append(f"{role.label}: {count} {noun} found, {role.source} {role.count}")
+    return mismatches
 
+
+def check_bias_generator(netlist_path, design_path):
+    """Differences between the bias_generator netlist and [bias_generator] of the design file."""
+    params = parameters.bias_generator(parameters.load(design_path))
+    cell = read_subcircuit(netlist_path, "bias_generator")
+    taps = [f"CAS{index + 1}" for index in range(params["cells"])]
+    mismatches = _ports(cell, ["IREF", "VCC", "VBB"] + taps + ["VSS"])
+
+    mismatches += _match_roles(cell, _bias_generator_roles(params))
     mismatches += check_bias_mirror(netlist_path, design_path)
+    return mismatches
+
+
+def _driver40_core_roles(params):
+    """Every driver40_core instance by model and nodes, with its count and the source of its size."""
+    where = "driver40_core"
+    cells = params["cells"]
+    fingers = params["termination"]["fingers"]
+
+    def drawn(width_key, length_key=None):
+        return ("drawn", where, params, width_key, length_key or width_key)
+
+    def one(label, model, nodes, size=()):
+        return _Role(label, model, nodes, 1, "the circuit has", size)
+
+    def caps(label, nodes, count_key, side_key):
+        return _Role(label, "cap_cmim", nodes, params[count_key], f"{where}.{count_key} is", drawn(side_key))
+
+    # one gain cell on each tap of the lines
+    roles = [_Role(f"gain cell on tap {index}", "gain_cell", [f"IN{index}", f"OUT{index}", f"CAS{index}", "VSS"],
+                   1, f"driver.cells is {cells}, so the circuit has") for index in range(1, cells + 1)]
+    roles += [
+        one("termination", "termination", [f"T{index}" for index in range(1, fingers + 1)] + ["VTERM", "VSS"]),
+        one("bias generator", "bias_generator",
+            ["IREF", "VCC", "VBB"] + [f"CAS{index}" for index in range(1, cells + 1)] + ["VSS"]),
+
+        # input line end and VBB
+        one("input termination", "rppd", ["INEND", "VBB", "VSS"],
+            drawn("input_termination_width_um", "input_termination_length_um")),
+        one("VBB load", "rppd", ["VBB", "VSS", "VSS"], drawn("vbb_load_width_um", "vbb_load_length_um")),
+        one("VBB damping", "rppd", ["VBB", "VBD", "VSS"], drawn("vbb_damping_width_um", "vbb_damping_length_um")),
+        caps("VBB caps", ["VBD", "VSS"], "vbb_caps", "vbb_cap_side_um"),
+
+        # VTERM, two levels in series
+        caps("VTERM upper caps", ["VTERM", "VTM"], "vterm_caps", "vterm_cap_side_um"),
+        one("VTERM damping", "rppd", ["VTM", "VTB", "VSS"],
+            drawn("vterm_damping_width_um", "vterm_damping_length_um")),
+        caps("VTERM lower caps", ["VTB", "VSS"], "vterm_caps", "vterm_cap_side_um"),
+        one("VTERM upper bleeder", "rppd", ["VTERM", "VTM", "VSS"],
+            drawn("vterm_bleeder_width_um", "vterm_bleeder_length_um")),
+        one("VTERM lower bleeder", "rppd", ["VTB", "VSS", "VSS"],
+            drawn("vterm_bleeder_width_um", "vterm_bleeder_length_um")),
+    ]
+    return roles
+
+
+def check_driver40_core(netlist_path, design_path):
+    """Differences between the driver40_core netlist and [driver40_core] of the design file."""
+    params = parameters.driver40_core(parameters.load(design_path))
+    cell = read_subcircuit(netlist_path, "driver40_core")
+    cells = range(1, params["cells"] + 1)
+    ports = ([f"IN{index}" for index in cells] + [f"OUT{index}" for index in cells]
+             + [f"T{index}" for index in range(1, params["termination"]["fingers"] + 1)]
+             + ["INEND", "VCC", "VTERM", "IREF", "VSS"])
+    mismatches = _ports(cell, ports)
+    mismatches += _match_roles(cell, _driver40_core_roles(params))
+
+    # the placed cells, so that a netlist without their subcircuits fails
+    for check in (check_gain_cell, check_termination, check_bias_generator):
+        mismatches += check(netlist_path, design_path)
     return mismatches

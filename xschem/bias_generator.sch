@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 800 -210 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 900 -300 0 0 {name=QF
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l19 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=VSS}

@@ -465,8 +465,9 @@ def build(params, ring, mirror_gds, folder):
 
     npns = {}
     for name, *_ in NPNS:
-        # the replica pair runs at the cell's current density, the follower and the reference on one emitter
-        cell, path = pcell("npn13G2", {"Nx": params["replica_nx"] if name in REPLICAS else 1})
+        # the replica pair runs at the cell's current density, and the reference on one emitter
+        nx = params["replica_nx"] if name in REPLICAS else params["follower_nx"] if name == "QF" else 1
+        cell, path = pcell("npn13G2", {"Nx": nx})
         npns[name] = (cell, gds.npn_geometry(path))
     caps = []
     for name, key, top, bottom in (("CM", "miller_cap_width_um", "CASTOP", "G"),

@@ -9,6 +9,7 @@ EXTBLOCK_GAP = 0.5        # rppd EXTBlock to any other pSD (EXTB.c is 0.31)
 PLATE_MAX_WIDTH = 9.8     # keeps Metal2 plates out of the wide-line spacing rule
 STACK = 4.0               # side of the IN and CAS via stacks
 STACK_GAP = 0.6
+OUT_LIFT = 1.5            # Q2's collector bar to the OUT stack
 RING_MARGIN = 0.8
 RING_OVERLAP = 0.5        # Metal1 reaches into the ring's contact row
 
@@ -60,8 +61,11 @@ def build(params, ring, folder):
     script.paint("metal2", Rect(plate_x0, collector.y0 + 0.04, plate_x1,
                                 q2_y + (npn["E"].y0 + npn["E"].y1) / 2))
 
-    # OUT stack over Q2 collector
-    out_rect = Rect(plate_x0, q2_y + collector.y0 + 0.04, plate_x1, q2_y + collector.y0 + 0.04 + STACK)
+    # OUT stack on a Metal1 strap above Q2's collector. Right on the collector its plates faced Q2's
+    # emitter strip across 0.3 um and added 3.8 fF from OUT to the emitter, which cost mu its margin.
+    lift = q2_y + collector.y1 + OUT_LIFT
+    script.paint("metal1", Rect(plate_x0, q2_y + collector.y0 + 0.04, plate_x1, lift + 1.0))
+    out_rect = Rect(plate_x0, lift, plate_x1, lift + STACK)
     script.stack(out_rect, 6)
 
     # IN stack left of Q1

@@ -55,6 +55,7 @@ pmos_unit_fingers = 4
 pmos_diode_units = 8
 pmos_replica_units = 20
 follower_units = 10
+follower_nx = 1
 replica_cap_width_um = 40.0
 vbb_cap_width_um = 40.0
 reference_units = 4

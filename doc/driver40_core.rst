@@ -1,0 +1,119 @@
+Driver core
+===========
+
+driver40_core holds every device of driver40 and none of its lines. Eight gain cells sit in a row
+at the input line's tap pitch of 239.5 um, the termination sits half a pitch before the first
+cell, and the bias generator sits beyond the last one. Each line tap is a port of its own on
+TopMetal2, so the extraction keeps every tap apart, and the benches join the taps with the line
+ladders of the line model. driver40 draws the lines over these taps.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Instance
+     - Device
+     - Between
+   * - XC1 to XC8
+     - gain_cell
+     - IN\ *k*, OUT\ *k*, CAS\ *k*, VSS
+   * - XT
+     - termination
+     - T1 to T6, VTERM, VSS
+   * - XB
+     - bias_generator
+     - IREF, VCC, VBB, CAS1 to CAS8, VSS
+   * - RIN
+     - rppd 10 x 1.655 um, 50.0 ohm
+     - INEND to VBB, the input line's end resistor
+   * - RLOAD
+     - rppd 4 x 5.9 um, 400 ohm
+     - VBB to VSS
+   * - RVB, CVB
+     - rppd 60 x 0.5 um (3.3 ohm), three cmim of 74 um (24.6 pF)
+     - VBB to VSS, in series
+   * - CTA, RVT, CTB
+     - five cmim of 74 um, rppd 40 x 0.7 um (6.3 ohm), five cmim of 74 um
+     - VTERM to VSS, in series (20.5 pF)
+   * - RBA, RBB
+     - rppd 0.5 x 19.5 um, 10.2 kohm each
+     - across CTA and across CTB
+
+**VBB.** The input line ends in RIN at VBB, so at low frequency the source sees RIN plus the
+output impedance of the bias generator's follower QF. With QF at 0.5 mA that was about 50 ohm at
+0.2 GHz, and S11 rose to -7.3 dB there on the schematic. RLOAD therefore takes another 2.9 mA
+from VBB, QF has Nx = 2 for its 3.4 mA, and CVB behind RVB holds VBB above a few hundred MHz.
+S11 then stays under -11.8 dB at the schematic's corners.
+
+**VTERM.** The fingers return to VTERM, and the supply's 0.3 nH would sit in series with them.
+The decoupling from VTERM to VSS is two levels of five cmim in series, so each level holds half
+of the self-biased VTERM (3.6 V at 7.1 V). The SG13G2 Process Specification (section 2.12) gives
+no operating voltage for the MIM, only a breakdown of at least 15 V, so one level would have run
+at half of that breakdown. RVT between the levels damps the capacitors' resonance with the supply
+inductance near 2 GHz, and 6 ohm rather than 3 ohm halved the group-delay ripple that the
+resonance leaves in S21 (11.6 against 20.9 ps at slow_hot_res_high on the schematic). RBA and RBB
+give the middle nodes a DC path, which the operating point needs, and hold each level at half of
+VTERM.
+
+Layout
+------
+
+.. image:: views/driver40_core.png
+
+The core is 2759 by 433 um. From the bottom up:
+
+- The CAS tracks, eight Metal3 wires at 6 um pitch. Each rises on Metal4 into its cell's CAS
+  stack, and at the far end on Metal4 to its pad of the bias generator.
+- The input lane, a Metal1 plane 40 um wide that meets the cells' rings. The IN taps are 4 um
+  TopMetal2 stubs that reach 22 um below the cells' bottom edge, where the input line runs.
+- The cells, the termination (mirrored, so that T1 faces the cells) and the bias generator.
+- The output lane, a Metal1 plane 120 um wide over the cells' rings, for the output line and its
+  meanders. The OUT and T taps are 4 um TopMetal2 stubs that reach 14 um into it.
+- A ground bus beyond the output lane, 58 um of Metal1 under TopMetal1, stacked at every cell.
+  The VSS port sits at its middle.
+
+Metal1 wider than 30 um needs slits, so each plane is strips of at most 28 um with 2 um slits
+along the lines, joined at every cell. The VBB parts sit between INEND and the bias generator,
+and the VTERM decoupling left of the termination.
+
+The cells' 80 mA returns to VSS through the planes and the bus. With the VSS port at one end of
+the input plane the far cells sat 0.1 V above it, and the cell current fell to 8.4 mA, so the bus
+and the port in the middle are needed.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Layer
+     - Description
+   * - IN1 to IN8
+     - TopMetal2
+     - input line taps, from the source end
+   * - OUT1 to OUT8
+     - TopMetal2
+     - output line taps, OUT8 nearest the load
+   * - T1 to T6
+     - TopMetal2
+     - extension taps over the fingers, T1 nearest OUT1
+   * - INEND
+     - TopMetal2
+     - the input line's far end, into RIN
+   * - VCC
+     - TopMetal2
+     - bias supply, 2.5 V
+   * - VTERM
+     - TopMetal2
+     - termination return
+   * - IREF
+     - TopMetal2
+     - 100 uA into the bias mirror
+   * - VSS
+     - TopMetal1
+     - ground bus

@@ -13,9 +13,10 @@ Every cell is a Python generator that writes a Magic Tcl script, and Magic write
 | `termination` | six `finger_resistor` at 25 um pitch, strapped to a TopMetal2 VTERM bus | T1 to T6, VTERM, VSS | drc, lvs, pex, the termination_dc bench and the open_finger fault |
 | `bias_mirror` | sg13_hv_nmos mirror 1:5 (two diode and ten output units of w = 10 um, l = 2 um, one row with end dummies), guard ring | IREF, IOUT, VSS | drc, lvs, pex |
 | `bias_generator` | `bias_mirror`, PMOS mirror, Q1 and Q2 replica with its own Re and follower for VBB, VBE multiplier, CAS amplifier and rsil divider for CAS1 to CAS8, guard rings | IREF, VCC, VBB, CAS1 to CAS8, VSS | drc, lvs, pex, the operating_point and power_up benches |
+| `driver40_core` | eight `gain_cell` at the input line's tap pitch, `termination`, `bias_generator`, the input line's 50 ohm end resistor, VBB and VTERM decoupling, Metal1 planes under both lines and a ground bus, with a TopMetal2 port at every line tap | IN1 to IN8, OUT1 to OUT8, T1 to T6, INEND, VCC, VTERM, IREF, VSS | drc, lvs, pex, the guard-ring check and the sparam bench |
 | `guard_ring` | ptap ring of Activ, pSD, Cont and Metal1 | VSS | none of its own: it holds no device, so it is signed off inside every cell that uses it, and `make check-guard-rings` holds every npn13G2 and MOS device to one |
 
-The cells are described in `doc/`, one datasheet each. The rest of the driver (`driver40_core`, `driver40`) is not built yet. It is in `signoff/pending`.
+The cells are described in `doc/`, one datasheet each. The whole `driver40`, which draws the lines over the core's taps, is not built yet. It is in `signoff/pending`.
 
 ## Commands
 
@@ -28,13 +29,15 @@ These two commands do all the set-up on a fresh machine of the `chip` kind (Magi
 
 `make check-guard-rings` alone holds every npn13G2 and MOS device in every built GDS to a closed ptap ring tied to VSS, at least `[guard_ring].width_um` wide and within `clearance_max_um` of the device (see the Guard-ring check page). The missing_guard_ring fault leaves the ring out of the gain cell and must fail it.
 
+`make sparam-plot` draws S21, S11, S22 and the group delay at the five corners (`doc/views/driver40_sparam.png`) from the Touchstone files that the sparam bench of the last `signoff run` left in `build/sparam/`.
+
 CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Sign-off
 
 The project needs the machine's `signoff` tool, which is its sign-off. `signoff run signoff/driver40.toml` checks drc, lvs and pex of every listed cell and simulates every bench row at the five corners of the specification on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`, the list of what is not met or not built yet.
 
-The specification's rows and corners are the locked copy in `signoff/driver40.limits.toml`, which is never edited here. Rows of our own (the gain cell's bench) are in `signoff/driver40.toml`. The bias generator's expected levels come from `saulen/bias.py`, whose equations are tested against a DC simulation of the schematic.
+The specification's rows and corners are the locked copy in `signoff/driver40.limits.toml`, which is never edited here. Rows of our own (the gain cell's bench, power-up) are in `signoff/driver40.toml`. The small-signal rows are simulated on the extracted `driver40_core` with the line ladders between its taps (`benches/sparam.sp`), and `python3 -m saulen.measure.sparam` turns the two-port data into the figures. The bias generator's expected levels come from `saulen/bias.py`, whose equations are tested against a DC simulation of the schematic.
 
 ## Lines and studies
 
