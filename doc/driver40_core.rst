@@ -43,20 +43,22 @@ Circuit
      - across CTA and across CTB
 
 **VBB.** The input line ends in RIN at VBB, so at low frequency the source sees RIN plus the
-output impedance of the bias generator's follower QF. With QF at 0.5 mA that was about 50 ohm at
-0.2 GHz, and S11 rose to -7.3 dB there on the schematic. RLOAD therefore takes another 2.9 mA
-from VBB, QF has Nx = 2 for its 3.4 mA, and CVB behind RVB holds VBB above a few hundred MHz.
-S11 then stays under -11.8 dB at the schematic's corners.
+output impedance of the bias generator's follower QF. At QF's own 0.5 mA that is tens of ohms, and
+S11 rose to about -7 dB near 0.2 GHz in scratch runs of the schematic. RLOAD therefore takes
+another 2.9 mA from VBB, QF has Nx = 2 for its 3.4 mA (1.7 mA per emitter), and CVB behind RVB
+holds VBB above a few hundred MHz.
 
 **VTERM.** The fingers return to VTERM, and the supply's 0.3 nH would sit in series with them.
 The decoupling from VTERM to VSS is two levels of five cmim in series, so each level holds half
 of the self-biased VTERM (3.6 V at 7.1 V). The SG13G2 Process Specification (section 2.12) gives
 no operating voltage for the MIM, only a breakdown of at least 15 V, so one level would have run
 at half of that breakdown. RVT between the levels damps the capacitors' resonance with the supply
-inductance near 2 GHz, and 6 ohm rather than 3 ohm halved the group-delay ripple that the
-resonance leaves in S21 (11.6 against 20.9 ps at slow_hot_res_high on the schematic). RBA and RBB
+inductance near 2 GHz. In scratch runs of the schematic, 6 ohm left less group-delay ripple in
+S21 than the 3 ohm of the design review's rule, at a few hundredths more reflection. RBA and RBB
 give the middle nodes a DC path, which the operating point needs, and hold each level at half of
-VTERM.
+VTERM. The sparam bench holds the decoupling to a row of our own, vterm_decoupling: the 0.3 nH
+may raise the termination's reflection by at most 0.1 anywhere from 0.1 to 50 GHz, where without
+the decoupling it raised it by 0.67.
 
 Layout
 ------
@@ -80,8 +82,13 @@ along the lines, joined at every cell. The VBB parts sit between INEND and the b
 and the VTERM decoupling left of the termination.
 
 The cells' 80 mA returns to VSS through the planes and the bus. With the VSS port at one end of
-the input plane the far cells sat 0.1 V above it, and the cell current fell to 8.4 mA, so the bus
-and the port in the middle are needed.
+the input plane instead, an extracted operating point at typical gave 8.4 mA per cell, so the bus
+and the port in the middle are needed. Each cell's Re now returns to the port through about 1.2 ohm.
+
+Each CAS net is labelled at its cell's CAS stack. Magic ties every npn13G2 terminal to its net's
+root node without the wire between, and without the label that root was the bias generator's
+pad, so the extracted Q2 base sat 15 to 116 ohm of track away from its own 3 pF. The label puts
+it 0.43 ohm from the cap, as it is on silicon.
 
 Ports
 -----

@@ -138,6 +138,19 @@ def shape_at(path, layer, x, y):
     return Rect(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
 
 
-def ports(path):
-    """Each label of the top cell: its drawn layer number and the bounding box of the shape under it."""
-    return {name: (layer, shape_at(path, layer, x, y)) for name, (layer, x, y) in labels(path).items()}
+def ports(path, names=None):
+    """Each label of the top cell, or those named: its drawn layer number and the bounding box of the
+    shape under it."""
+    found = labels(path)
+    missing = sorted(set(names or ()) - set(found))
+    if missing:
+        raise GdsError(f"{path}: no label {', '.join(missing)}")
+    return {name: (layer, shape_at(path, layer, x, y)) for name, (layer, x, y) in found.items()
+            if names is None or name in names}
+
+
+def bounds(path):
+    """Bounding box of the top cell, in um."""
+    layout, cell = read(path)
+    box = cell.dbbox()
+    return Rect(box.left, box.bottom, box.right, box.top)

@@ -101,6 +101,16 @@ def test_ports_give_the_shape_under_each_label(tmp_path):
     assert (found["B"][1].x0, found["B"][1].y1) == pytest.approx((20, 30))
 
 
+def test_ports_by_name(tmp_path):
+    path = write_gds(tmp_path / "two.gds", [("A", 5, 2), ("B", 15, 2)])
+    # B lies on no metal, but only A is asked for
+    assert list(gds.ports(path, ("A",))) == ["A"]
+    with pytest.raises(gds.GdsError, match="no label C"):
+        gds.ports(path, ("A", "C"))
+    outline = gds.bounds(path)
+    assert (outline.x0, outline.y0, outline.x1, outline.y1) == pytest.approx((0, 0, 24, 30))
+
+
 def test_label_off_metal_fails(tmp_path):
     path = write_gds(tmp_path / "off.gds", [("A", 15, 2)])
     with pytest.raises(gds.GdsError, match="no single"):

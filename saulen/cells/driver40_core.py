@@ -80,7 +80,9 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
                        ("bias_generator", generator_gds)):
         if not path.is_file():
             raise design.ParameterError(f"{name} layout", str(path), "a built GDS (make layouts)")
-    cell = gds.ports(cell_gds)
+    # the cell's outline rather than its ring, so that a cell drawn without its ring still places
+    cell = gds.ports(cell_gds, ("IN", "OUT"))
+    outline = gds.bounds(cell_gds)
     term = gds.ports(termination_gds)
     generator = gds.ports(generator_gds)
     line = params["line"]
@@ -187,7 +189,7 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
 
     # input plane, with a Metal1 return from the load and the VBB bank
     lane = params["input_lane_um"]
-    ring = cell["VSS"][1]
+    ring = outline
     plane_in = Rect(origins[0] + in_tap.x0 - pitch / 2 - PLANE_MARGIN, ring.y0 + 0.4 - lane,
                     inend.x1 + 4.0, ring.y0 + 0.4)
     joints = [(x + BRIDGE_X[0], x + BRIDGE_X[1]) for x in origins]
