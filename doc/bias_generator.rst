@@ -130,7 +130,8 @@ The supplies ramp up in a transient and the figures are read once the cell curre
 (to better than 0.001 %). The self-biased run opens the bias tee and raises VTERM alone until OUT
 sits at VCC.
 
-Figures from ``signoff run signoff/driver40.toml`` at commit 5759270, on the extracted netlists:
+Figures from ``signoff run signoff/driver40.toml`` at commit e1d4d94, on the extracted netlists. The
+benches load VBB with the core's 400 ohm rppd as driver40_core does, and QF has Nx = 2:
 
 .. list-table::
    :header-rows: 1
@@ -144,18 +145,18 @@ Figures from ``signoff run signoff/driver40.toml`` at commit 5759270, on the ext
      - fast_cold_res_low
      - unit
    * - cell current (tap 1)
-     - 9.53
-     - 9.31
-     - 9.28
-     - 9.66
-     - 9.59
+     - 9.45
+     - 9.02
+     - 9.01
+     - 9.63
+     - 9.55
      - mA
    * - Q1 VCE
-     - 0.786
-     - 0.666
-     - 0.733
-     - 0.871
-     - 0.930
+     - 0.789
+     - 0.679
+     - 0.743
+     - 0.872
+     - 0.931
      - V
    * - Q2 VCE
      - 1.374
@@ -165,11 +166,11 @@ Figures from ``signoff run signoff/driver40.toml`` at commit 5759270, on the ext
      - 1.400
      - V
    * - VBB
-     - 1.163
-     - 1.161
-     - 1.120
-     - 1.187
-     - 1.144
+     - 1.160
+     - 1.149
+     - 1.110
+     - 1.186
+     - 1.143
      - V
    * - CAS drop (VCC to CASTOP)
      - 0.491
@@ -180,22 +181,22 @@ Figures from ``signoff run signoff/driver40.toml`` at commit 5759270, on the ext
      - V
    * - CAS1 offset
      - 75.3
-     - 109.8
-     - 85.2
+     - 108.9
+     - 84.6
      - 74.8
      - 58.6
      - mV
    * - line drop at tap 1
-     - 71.0
-     - 109.4
-     - 107.8
-     - 44.9
-     - 44.3
+     - 70.4
+     - 106.0
+     - 104.6
+     - 44.7
+     - 44.2
      - mV
    * - self-biased Q2 VCE
-     - 1.509
-     - 1.526
-     - 1.499
+     - 1.507
+     - 1.519
+     - 1.493
      - 1.501
      - 1.483
      - V
@@ -207,21 +208,21 @@ Figures from ``signoff run signoff/driver40.toml`` at commit 5759270, on the ext
      - 0.502
      - V
    * - self-biased VTERM
-     - 6.08
-     - 6.28
-     - 5.59
-     - 6.56
-     - 5.84
+     - 6.05
+     - 6.16
+     - 5.50
+     - 6.54
+     - 5.83
      - V
 
-The cell_current row (8.5 to 11.5 mA, ten mismatch samples at typical) is met: 9.09 to 9.90 mA.
+The cell_current row (8.5 to 11.5 mA, ten mismatch samples at typical) is met: 9.01 to 9.80 mA.
 The same samples on the schematic netlists (``signoff sim signoff/driver40.toml operating_point
---schematic`` at commit 8d3c835) give 9.65 to 10.66 mA, with 10.00 mA at nominal typical. After extraction the cell runs about 0.47 mA low at typical because
-the gain cell's own emitter wiring (about 2 ohm to its Re plus about 1 ohm to VSS) has no
-counterpart in the replica.
+--schematic`` at commit e1d4d94) give 9.58 to 10.58 mA, with 9.93 mA at nominal typical. After
+extraction the cell runs about 0.48 mA low at typical because the gain cell's own emitter wiring
+(about 2.9 ohm to its Re plus about 1 ohm to VSS) has no counterpart in the replica.
 
 The self-biased CAS drop equals the rated one to 0.1 mV at every corner, so raising VTERM leaves
-the bias where it is. The tap-1 Q2 then sits at 1.48 to 1.53 V, because the near end is now the
+the bias where it is. The tap-1 Q2 then sits at 1.48 to 1.52 V, because the near end is now the
 highest point of the line.
 
 Power-up
@@ -229,7 +230,7 @@ Power-up
 
 The power_up testbench is the same circuit with VCC and IREF each ramped over 1 us, once VCC
 first and once IREF first, and run to 8 us. Our own rows in ``signoff/driver40.toml`` hold it to
-the breakdown table of the architecture. Figures from the same run at commit 5759270:
+the breakdown table of the architecture. Figures from the same run at commit e1d4d94:
 
 .. list-table::
    :header-rows: 1
@@ -242,11 +243,11 @@ the breakdown table of the architecture. Figures from the same run at commit 575
      - fast_cold_res_high
      - fast_cold_res_low
    * - settled current, VCC first against IREF first (1 %)
-     - 0.0032 %
-     - 0.0005 %
-     - 0.0004 %
-     - 0.0043 %
-     - 0.0043 %
+     - 0.0001 %
+     - 0.0002 %
+     - 0.0001 %
+     - 0.0001 %
+     - 0.0001 %
    * - largest VCB of any npn13G2 (3.8 V)
      - 1.59 V
      - 1.53 V
@@ -256,13 +257,13 @@ the breakdown table of the architecture. Figures from the same run at commit 575
    * - largest Q1 VCE above 1 mA (1.6 V)
      - 1.18 V
      - 1.01 V
-     - 1.07 V
+     - 1.08 V
      - 1.31 V
      - 1.37 V
    * - largest cell current per emitter (3 mA)
-     - 1.20 mA
-     - 1.17 mA
-     - 1.17 mA
+     - 1.19 mA
+     - 1.13 mA
+     - 1.13 mA
      - 1.21 mA
      - 1.20 mA
 
@@ -276,9 +277,9 @@ Limits
 ------
 
 - The offsets follow temperature but not TopMetal2's sheet corner. On the extracted block the
-  tap-1 offset is 22.6 mV short of the line's drop at slow_hot_res_low and 30.0 mV over it at
+  tap-1 offset is 20.0 mV short of the line's drop at slow_hot_res_low and 30.1 mV over it at
   fast_cold_res_high. This is listed as ``saulen:miss:cas_divider_sheet``.
-- After extraction the cell runs 3 to 7 % under 10 mA (see Operating point), because the
+- After extraction the cell runs 4 to 10 % under 10 mA (see Operating point), because the
   replica does not copy the gain cell's emitter wiring.
 - The CAS amplifier can only source. If the Q2 base currents reversed (a Q2 driven past BVCEO),
   CASTOP would rise.

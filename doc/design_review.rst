@@ -14,8 +14,9 @@ parts that are not built yet, so the last column names the issue and part that b
 
 The parts built so far are the gain cell with its own bench, the line model with its ladders, the
 cell-count study, and the termination with its termination_dc bench, the open_finger fault and
-the termination study, and the bias mirror and bias generator with the operating_point and
-power_up benches, the bias equations and the guard-ring check. The gain cell layout is drawn with
+the termination study, the bias mirror and bias generator with the operating_point and
+power_up benches, the bias equations and the guard-ring check, and driver40_core with the sparam
+bench. The gain cell layout is drawn with
 the Nx of the design file, and the
 gain_cell bench prints the cell's transconductance at 1 and 50 GHz, the quiescent VCE of Q1 and
 Q2 with ideal bias, and the input and output capacitance at all five corners.
@@ -148,7 +149,11 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
      - The output line tapers to the width its larger DC current needs, and the cell-count study
        tunes Re and the widths above those floors.
      - The cell-count study (``make study``, the driver's widths in ``designs/driver40.toml`` sit
-       on or above their floors), then the sparam bench at every corner (with driver40_core).
+       on or above their floors), then the sparam bench at every corner on the extracted
+       driver40_core (``signoff run signoff/driver40.toml`` at commit e1d4d94). The finding is
+       not closed: the bandwidth is 8.1 GHz at slow_hot_res_high and 8.1 to 9.7 GHz at four
+       corners, because S21 sags past 3 dB near 10 GHz (see the driver40 design notes,
+       Small-signal performance). The row stays in ``signoff/pending``.
 
 The same review found the breakdown margins at the rated swing, the termination limits over the
 corners, the power, the dielectric height, the ladder's section length and the finger contacts
@@ -288,7 +293,7 @@ bench runs both operations at every corner and holds every Q2 VCE to 1.40 to 1.6
 
 The bias generator as built has one setting. With the line that the cell-count study chose (wider,
 so about 75 mV of drop at typical instead of 140 mV), the operating_point bench's self-biased run
-puts the tap-1 Q2 at 1.48 to 1.53 V over the five corners with the rated taps, inside BVCEO. Every
+puts the tap-1 Q2 at 1.48 to 1.52 V over the five corners with the rated taps, inside BVCEO. Every
 tap is only seen with driver40_core, so the second setting stays open as
 ``saulen:miss:self_biased_cas_slope``.
 
@@ -359,6 +364,15 @@ placed beside the fingers in the termination (issue 4) or in driver40_core. At t
 15 V is above the highest VTERM of self-biased operation (SG13G2 Process Specification, section
 2.12). The sparam and distortion benches feed VTERM and VCC through 0.3 nH each, stated in the
 bench.
+
+driver40_core carries 20.5 pF as two levels of five cmim in series, each holding half of VTERM,
+with 6.3 ohm of rppd between them. The sparam bench measures the termination's reflection with the
+0.3 nH and again with an ideal supply, and the row vterm_decoupling holds the difference to 0.1.
+In ``signoff run signoff/driver40.toml`` at commit e1d4d94 it is 0.066 to 0.067 over the five
+corners, so the case is closed, and ``saulen:miss:vterm_decoupling`` has left the pending list.
+The reflection is still 0.77 to 0.79 at 50 GHz with either supply, because the fingers load the
+extension with about 12 fF a tap. That is a new finding, open as
+``saulen:miss:termination_capacitance``.
 
 Case 4: grounded load in self-biased operation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -65,7 +65,7 @@ Layout
 
 .. image:: views/driver40_core.png
 
-The core is 2759 by 433 um. From the bottom up:
+The core is 2759 by 433 um (1.195 mm2 in the lvs figure). From the bottom up:
 
 - The CAS tracks, eight Metal3 wires at 6 um pitch. Each rises on Metal4 into its cell's CAS
   stack, and at the far end on Metal4 to its pad of the bias generator.
@@ -124,3 +124,25 @@ Ports
    * - VSS
      - TopMetal1
      - ground bus
+
+Sign-off
+--------
+
+``signoff run signoff/driver40.toml`` at commit e1d4d94 passes drc, lvs (every device and size,
+with the gain cells, the termination and the bias generator as our own subcircuits) and pex of the
+core, and ``make check-guard-rings`` finds every npn13G2 and MOS device of it in its ring. The
+small-signal figures of the sparam bench are in the driver40 design notes, Small-signal
+performance. The same run gives 0.066 to 0.067 for the vterm_decoupling row (at most 0.1).
+
+Open points
+-----------
+
+- The bandwidth, input_match, group_delay_ripple and stability rows are not met after extraction
+  (see the driver40 design notes). They stay in ``signoff/pending`` with their figures.
+- The termination's reflection is 0.77 to 0.79 at 50 GHz because of the fingers' capacitance
+  (``saulen:miss:termination_capacitance``).
+- The core is more than twice the area goal of driver40 (0.5 mm2), mostly for the VTERM
+  decoupling and the output lane, which driver40 still has to fill with the output line.
+- The CAS tracks run under the input lane, and cell 1 sits 116 ohm of track from the bias
+  generator (extracted). They carry only base
+  currents, about 20 uA a cell, and each CAS is held at RF by its cell's own 3 pF.
