@@ -144,5 +144,5 @@ Open points
 - The core is more than twice the area goal of driver40 (0.5 mm2), mostly for the VTERM
   decoupling and the output lane, which driver40 still has to fill with the output line.
 - The CAS tracks run under the input lane, and cell 1 sits 116 ohm of track from the bias
-  generator (extracted). They carry only base
-  currents, about 20 uA a cell, and each CAS is held at RF by its cell's own 3 pF.
+  generator (extracted). They carry only base currents, about 20 uA a cell, and each CAS is held
+  at RF by its cell's own 3 pF.
