@@ -59,8 +59,8 @@ def _plane(script, rect, joints, layer="metal1"):
 
 
 def _bank(script, name, cap_cell, side, count, x0, y0):
-    """A row of cmim at one pitch: top plates joined by a TopMetal1 bar above, bottom plates by a
-    Metal5 bar below. Returns both bars."""
+    """A row of cmim at one pitch, each PCell's MIM starting at its origin: top plates joined by a
+    TopMetal1 bar above, bottom plates by a Metal5 bar below. Returns both bars."""
     pitch = side + CAP_PITCH_GAP
     for index in range(count):
         script.place(cap_cell, f"{name}{index + 1}", x0 + index * pitch, y0)
@@ -98,9 +98,8 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
     for path in (cell_gds, termination_gds, generator_gds, vbb_path, vterm_path):
         script.read_gds(path)
     script.begin()
-    order = ([f"IN{index + 1}" for index in range(params["cells"])] +
-             [f"OUT{index + 1}" for index in range(params["cells"])] +
-             [f"T{index + 1}" for index in range(params["line"]["fingers"])] +
+    order = ([f"IN{index + 1}" for index in range(cells)] + [f"OUT{index + 1}" for index in range(cells)] +
+             [f"T{index + 1}" for index in range(line["fingers"])] +
              ["INEND", "VCC", "VTERM", "IREF", "VSS"])
 
     def port(name, layer, rect):
@@ -110,7 +109,7 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
     origins = [snap(index * pitch) for index in range(cells)]
     in_tap, out_tap = cell["IN"][1], cell["OUT"][1]
     # the CAS stack's Metal4 under its label; its TopMetal1 is one shape with the cap
-    cas_layer, cas_x, cas_y = gds.labels(cell_gds)["CAS"]
+    _, cas_x, cas_y = gds.labels(cell_gds)["CAS"]
     cas_tap = gds.shape_at(cell_gds, gds.LAYERS["Metal4"][0], cas_x, cas_y)
     for index, x in enumerate(origins):
         script.place("gain_cell", f"XC{index + 1}", x, 0.0)
@@ -162,8 +161,7 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
 
     # bias generator, mirrored, its pads facing the cells
     generator_left = snap(inend.x1 + GENERATOR_GAP)
-    pads = generator["VBB"][1]
-    generator_x = snap(generator_left + pads.x1)
+    generator_x = snap(generator_left + generator["VBB"][1].x1)
 
     def placed(rect):
         return Rect(generator_x - rect.x1, GENERATOR_Y + rect.y0, generator_x - rect.x0, GENERATOR_Y + rect.y1)
@@ -189,9 +187,8 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
 
     # input plane, with a Metal1 return from the load and the VBB bank
     lane = params["input_lane_um"]
-    ring = outline
-    plane_in = Rect(origins[0] + in_tap.x0 - pitch / 2 - PLANE_MARGIN, ring.y0 + 0.4 - lane,
-                    inend.x1 + 4.0, ring.y0 + 0.4)
+    plane_in = Rect(origins[0] + in_tap.x0 - pitch / 2 - PLANE_MARGIN, outline.y0 + 0.4 - lane,
+                    inend.x1 + 4.0, outline.y0 + 0.4)
     joints = [(x + BRIDGE_X[0], x + BRIDGE_X[1]) for x in origins]
     _plane(script, plane_in, joints)
     script.paint("metal1", Rect(load_bottom.x0, load_y - 20.0, load_bottom.x1, load_bottom.y1))
@@ -268,8 +265,8 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
 
     # rings to the planes
     for x in origins:
-        script.paint("metal1", Rect(x + BRIDGE_X[0], plane_in.y1 - 1.0, x + BRIDGE_X[1], ring.y0 + 0.5))
-        script.paint("metal1", Rect(x + BRIDGE_X[0], ring.y1 - 0.5, x + BRIDGE_X[1], OUTPUT_PLANE_Y + 1.0))
+        script.paint("metal1", Rect(x + BRIDGE_X[0], plane_in.y1 - 1.0, x + BRIDGE_X[1], outline.y0 + 0.5))
+        script.paint("metal1", Rect(x + BRIDGE_X[0], outline.y1 - 0.5, x + BRIDGE_X[1], OUTPUT_PLANE_Y + 1.0))
     script.paint("metal1", Rect(term_ring.x0 + 40.0, term_ring.y1 - 0.5, term_ring.x0 + 70.0,
                                 OUTPUT_PLANE_Y + 1.0))
     script.paint("metal1", Rect(generator_ring.x0, generator_ring.y1 - 0.5, generator_ring.x1,
