@@ -3,6 +3,7 @@
 import json
 import os
 import subprocess
+import tempfile
 import textwrap
 from pathlib import Path
 
@@ -47,13 +48,17 @@ def pcell_gds(pcell, params, folder):
     script = folder / f"{name}.py"
     script.write_text(PCELL_SCRIPT)
     job = json.dumps({"cell": name, "pcell": pcell, "params": params, "out": str(out.resolve())})
-    # no bytecode into the shared PDK tree; a KLayout run failed once to read a PCell source there
-    # while another KLayout ran
-    env = dict(os.environ, KLAYOUT_PATH=str(pdk.klayout_path()), PYTHONDONTWRITEBYTECODE="1")
     if out.exists():
         out.unlink()
-    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"job_text={job}"],
-                            env=env, capture_output=True, text=True, timeout=300)
+
+    # The kit's PCell library writes each preprocessed module to the temp folder under a fixed
+    # name and deletes it after loading, so KLayout runs that start together (signoff builds its
+    # fault copies at once) must each have a temp folder of their own. No bytecode goes into the
+    # shared PDK tree either.
+    with tempfile.TemporaryDirectory(prefix="saulen-klayout-") as private:
+        env = dict(os.environ, KLAYOUT_PATH=str(pdk.klayout_path()), PYTHONDONTWRITEBYTECODE="1", TMPDIR=private)
+        result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"job_text={job}"],
+                                env=env, capture_output=True, text=True, timeout=300)
     if result.returncode != 0 or not out.is_file():
         raise RuntimeError(f"KLayout could not draw {pcell} {params}:\n{result.stdout}\n{result.stderr}")
     return name, out
