@@ -70,7 +70,7 @@ The core is 2759 by 433 um (1.195 mm2 in the lvs figure). From the bottom up:
 - The CAS tracks, eight Metal3 wires at 6 um pitch. Each rises on Metal4 into its cell's CAS
   stack, and at the far end on Metal4 to its pad of the bias generator.
 - The input lane, a Metal1 plane 40 um wide that meets the cells' rings. The IN taps are 4 um
-  TopMetal2 stubs that reach 22 um below the cells' bottom edge, where the input line runs.
+  TopMetal2 stubs down to the input line, which runs 14 um under the cells' bottom edge.
 - The cells, the termination (mirrored, so that T1 faces the cells) and the bias generator.
 - The output lane, a Metal1 plane 120 um wide over the cells' rings, for the output line and its
   meanders. The OUT and T taps are 4 um TopMetal2 stubs that reach 14 um into it.
