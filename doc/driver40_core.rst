@@ -65,7 +65,7 @@ Layout
 
 .. image:: views/driver40_core.png
 
-The core is 2759 by 433 um (1.195 mm2 in the lvs figure). From the bottom up:
+The core is 2759 by 433 um (1.195 mm2 in the lvs figure of the run at e1d4d94). From the bottom up:
 
 - The CAS tracks, eight Metal3 wires at 6 um pitch. Each rises on Metal4 into its cell's CAS
   stack, and at the far end on Metal4 to its pad of the bias generator.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spectrum import MeasureError
+from .spectrum import MeasureError, read_table
 
 COLUMNS = ["frequency"] + [name for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2") for _ in range(2)]
 REFERENCE_OHM = (50, 40)
@@ -18,33 +18,9 @@ GHZ = 1e9
 
 def read(path):
     """Frequency and the complex S11, S21, S12, S22 columns of a wrdata file from an sp analysis."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no S-parameter file")
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    if lines[0].split() != COLUMNS:
+    names, table = read_table(path, "S-parameter", "frequencies")
+    if names != COLUMNS:
         raise MeasureError(f"{path}:1: header is not {' '.join(COLUMNS)}")
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two frequencies")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields where {len(COLUMNS)} are needed")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: holds a value that is not finite")
-        rows.append(values)
-    table = np.array(rows)
     return table[:, 0], [table[:, column] + 1j * table[:, column + 1] for column in (1, 3, 5, 7)]
 
 

@@ -10,27 +10,38 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def read_table(path, kind="waveform", rows="samples"):
+    """Header names and numbers of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no waveform file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two samples")
+        raise MeasureError(f"{path}: no {kind} file")
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty")
     names = lines[0].split()
-    rows = []
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two {rows}")
+    table = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header names {len(names)}")
         try:
-            rows.append([float(field) for field in fields])
+            values = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: holds a value that is not finite")
+        table.append(values)
+    return names, np.array(table)
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file, by name."""
+    names, table = read_table(path)
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
