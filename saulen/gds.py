@@ -9,7 +9,8 @@ from .tcl import Rect
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "pSD": (14, 0), "Via1": (19, 0), "MIM": (36, 0),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "EXTBlock": (111, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "EXTBlock": (111, 0), "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0),
     # for the guard-ring check (saulen.checks.guard_ring): wells, device markers, labels
     "NWell": (31, 0), "ThickGateOx": (44, 0), "TRANS": (26, 0), "EmWind": (33, 0),
     "PolyRes": (128, 0), "RES": (24, 0), "SalBlock": (28, 0), "TEXT": (63, 0),
@@ -108,10 +109,7 @@ def add_extblock(path, prefix="rppd"):
     return touched
 
 
-
-def labels(path):
-    """Each label of the top cell: its drawn layer number and point, in um."""
-    layout, cell = read(path)
+def _labels(layout, cell):
     found = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -124,9 +122,7 @@ def labels(path):
     return found
 
 
-def shape_at(path, layer, x, y):
-    """Bounding box of the merged shape of one drawn layer (number) that holds a point, in um."""
-    layout, cell = read(path)
+def _shape_at(layout, cell, layer, x, y, path):
     metal = layout.find_layer(layer, 0)
     if metal is None:
         raise GdsError(f"{path}: no layer {layer}/0")
@@ -138,14 +134,25 @@ def shape_at(path, layer, x, y):
     return Rect(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
 
 
+def labels(path):
+    """Each label of the top cell: its drawn layer number and point, in um."""
+    return _labels(*read(path))
+
+
+def shape_at(path, layer, x, y):
+    """Bounding box of the merged shape of one drawn layer (number) that holds a point, in um."""
+    return _shape_at(*read(path), layer, x, y, path)
+
+
 def ports(path, names=None):
     """Each label of the top cell, or those named: its drawn layer number and the bounding box of the
     shape under it."""
-    found = labels(path)
+    layout, cell = read(path)
+    found = _labels(layout, cell)
     missing = sorted(set(names or ()) - set(found))
     if missing:
         raise GdsError(f"{path}: no label {', '.join(missing)}")
-    return {name: (layer, shape_at(path, layer, x, y)) for name, (layer, x, y) in found.items()
+    return {name: (layer, _shape_at(layout, cell, layer, x, y, path)) for name, (layer, x, y) in found.items()
             if names is None or name in names}
 
 
