@@ -56,3 +56,45 @@ def test_a_path_with_error_in_it_is_no_error(tmp_path):
     folder.mkdir()
     (folder / "script.tcl").write_text(script.text())
     assert "extracted fine" in magic.run(folder / "script.tcl", folder)
+
+
+# tolerance edges
+
+def strip(magic, model, width=4.0):
+    return calibration.Result(width, magic, model, plane=0.8 * magic)
+
+
+@pytest.mark.parametrize("magic, model, agrees", [
+    (130.0, 100.0, True),
+    (131.0, 100.0, False),
+    (100.0 / calibration.TOLERANCE, 100.0, True),
+    (100.0, 131.0, False),
+])
+def test_ratio_against_the_tolerance(magic, model, agrees):
+    assert strip(magic, model).agrees == agrees
+
+
+def test_edge_cases_sit_exactly_on_the_limits():
+    # 100 / 130 rounds one ulp above 1 / 1.3 and would pass without touching the limit, so we build
+    # the lower edge from TOLERANCE the way agrees does
+    assert strip(130.0, 100.0).ratio == calibration.TOLERANCE
+    assert strip(100.0 / calibration.TOLERANCE, 100.0).ratio == 1 / calibration.TOLERANCE
+    assert strip(100.0, 130.0).ratio > 1 / calibration.TOLERANCE
+
+
+@pytest.mark.parametrize("magic, code", [
+    ((130.0, 100.0 / calibration.TOLERANCE, 100.0), 0),
+    ((130.0, 131.0, 100.0), 1),
+    ((100.0, 100.0, 100.0 / 1.31), 1),
+])
+def test_main_verdict(monkeypatch, capsys, magic, code):
+    prepared = {width: strip(value, 100.0, width) for width, value in zip(calibration.WIDTHS_UM, magic)}
+    monkeypatch.setattr(calibration, "measure", lambda width: prepared[width])
+    assert calibration.main() == code
+
+    rows = capsys.readouterr().out.splitlines()[1:]
+    assert len(rows) == len(calibration.WIDTHS_UM)
+    for width, row in zip(calibration.WIDTHS_UM, rows):
+        assert row.split()[0] == f"{width:.1f}"
+        assert ("outside" in row) == (not prepared[width].agrees)
+    assert sum("outside" in row for row in rows) == code

@@ -16,9 +16,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 GHZ = 1e9
 
+
+def header(names):
+    return " " + " ".join(f"{name:<15}" for name in ["frequency"] + [name for name in names for _ in range(2)])
+
+
 # header as ngspice-45 writes it for wrdata S_1_1 S_2_1 S_1_2 S_2_2 (see sparam_attenuator.dat)
-HEADER = " " + " ".join(f"{name:<15}" for name in ["frequency"] + [name for name in
-                        ("S_1_1", "S_2_1", "S_1_2", "S_2_2") for _ in range(2)])
+HEADER = header(("S_1_1", "S_2_1", "S_1_2", "S_2_2"))
 FIGURES = {"gain_db", "bandwidth_ghz", "bandwidth_beyond_sweep", "peaking_db", "s11_max_db", "s11_max_67g_db", "s22_max_db",
            "group_delay_ps", "group_delay_ripple_ps", "mu_min"}
 
@@ -41,6 +45,40 @@ def one_pole(frequency, pole=40 * GHZ, gain=5.0, s11=0.1, s12=0.0, s22=-0.15, de
 
 def pole_phase(frequency, pole=40 * GHZ, delay=0.0):
     return -np.arctan(frequency / pole) - 2 * math.pi * frequency * delay
+
+
+def ngspice_dec(start, stop, points):
+    """Frequencies of an ngspice sweep with the given points a decade."""
+    count = math.floor(points * math.log10(stop / start) + 1e-9) + 1
+    return start * 10 ** (np.arange(count) / points)
+
+
+# one fault each: file line, field (0 is the frequency) and what replaces it, None to drop it
+FAULTS = {"garbled": (13, 2, "0.00000000e+0x"), "nan": (21, 4, "nan"), "short_row": (33, 8, None)}
+
+
+def one_pole_table(path, fault=None):
+    """The 40 GHz one-pole two-port on the sweep of sparam_attenuator.sp, whole or with one fault."""
+    frequency = ngspice_dec(100e6, 130e9, 10)
+    wrdata(path, frequency, one_pole(frequency, s12=0.01))
+    lines = path.read_text().splitlines(keepends=True)
+
+    # faults
+    if fault == "wrong_header":
+        lines[0] = header(("S_1_1", "S_1_2", "S_2_1", "S_2_2")) + "\n"
+    elif fault is not None:
+        number, index, token = FAULTS[fault]
+        fields = lines[number - 1].split()
+        if token is None:
+            del fields[index]
+        else:
+            fields[index] = token
+
+        # wrdata right-aligns every field in 15 characters, so the row is rebuilt the same way
+        lines[number - 1] = " ".join(f"{field:>15}" for field in fields) + " \n"
+
+    path.write_text("".join(lines))
+    return path
 
 
 def run_script(tmp_path, data=None, corner="typical", environment=None):
@@ -124,6 +162,15 @@ def test_attenuator_deck_writes_what_the_reader_expects(tmp_path):
 
 
 # one-pole low-pass
+
+def test_one_pole_table_is_on_the_ngspice_sweep(tmp_path):
+    path = one_pole_table(tmp_path / "sparam_one_pole.dat")
+    assert path.read_text().splitlines()[0] == HEADER
+    frequency, parameters = sparam.read(path)
+    attenuator, _ = sparam.read(CASES / "sparam_attenuator.dat")
+    assert np.allclose(frequency, attenuator, rtol=1e-8, atol=0)
+    assert np.allclose(parameters[1], 5.0 / (1 + 1j * frequency / (40 * GHZ)), rtol=1e-8, atol=0)
+
 
 def test_one_pole_figures():
     pole = 40 * GHZ
@@ -410,7 +457,11 @@ def test_swapping_the_ports_changes_mu(tmp_path):
     ("short_row", ":33: 8 fields"),
 ])
 def test_bad_file_fails(tmp_path, case, message):
-    result = run_script(tmp_path, CASES / f"sparam_{case}.dat")
+    if case in ("empty", "header_only"):
+        path = CASES / f"sparam_{case}.dat"
+    else:
+        path = one_pole_table(tmp_path / f"sparam_{case}.dat", case)
+    result = run_script(tmp_path, path)
     assert result.returncode != 0
     assert result.stderr.startswith("sparam: ") and message in result.stderr
     assert result.stdout == ""
@@ -434,7 +485,7 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("environment", [{"SIGNOFF_DIR": None}, {"SIGNOFF_CORNER": None},
                                          {"SIGNOFF_CORNER": "../typical"}])
 def test_missing_environment_fails(tmp_path, environment):
-    result = run_script(tmp_path, CASES / "sparam_one_pole.dat", environment=environment)
+    result = run_script(tmp_path, one_pole_table(tmp_path / "sparam_one_pole.dat"), environment=environment)
     assert result.returncode != 0
     assert result.stderr.startswith("sparam: ")
     assert result.stdout == ""
@@ -457,11 +508,12 @@ def test_frequencies_must_rise():
 # the script as signoff runs it
 
 def test_script_prints_the_figures(tmp_path):
-    result = run_script(tmp_path, CASES / "sparam_one_pole.dat", corner="slow_hot_res_high")
+    path = one_pole_table(tmp_path / "sparam_one_pole.dat")
+    result = run_script(tmp_path, path, corner="slow_hot_res_high")
     assert result.returncode == 0, result.stderr
     values = printed(result)
     assert set(values) == FIGURES
-    frequency, parameters = sparam.read(CASES / "sparam_one_pole.dat")
+    frequency, parameters = sparam.read(path)
     assert values == sparam.figures(frequency, *parameters)
     assert values["gain_db"] == pytest.approx(20 * math.log10(5 / math.hypot(1, 1 / 40)), abs=1e-6)
     assert (tmp_path / "project" / "build" / "sparam" / "driver40_slow_hot_res_high.s2p").is_file()
