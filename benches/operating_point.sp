@@ -1,8 +1,6 @@
-operating_point testbench: bias generator with one gain cell at the near-end tap, rated operation
+operating_point testbench: bias generator with one gain cell at the near-end tap, rated and self-biased
 
-* The extracted bias generator feeds one extracted gain cell at tap 1, where the output line's
-* DC drop is largest. The other seven cells are stood in for by copies of that cell's collector
-* current at their output taps and of its base currents at their CAS taps and input taps.
+* one cell at tap 1, where the line drop is largest, and copies of its currents for the others
 
 Xbias IREF VCC VBB CAS1 CAS2 CAS3 CAS4 CAS5 CAS6 CAS7 CAS8 VSS bias_generator
 Xcell IN OUTC CASC VSS gain_cell

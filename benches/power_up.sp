@@ -1,9 +1,10 @@
 power_up testbench: VCC and IREF ramped from zero in either order, bias generator and one gain cell
 
-* The same circuit as the operating_point testbench. Each order is run from zero to 8 us, and the
-* settled cell current is compared between the two orders. On the way, every npn13G2 is held to
-* BVCBO and the cell's Q1 to BVCEO while it conducts, as the breakdown table of the architecture
-* asks of a peak.
+* the operating_point circuit, powered up twice
+
+* emitters of one npn13G2 of the gain cell, gain_cell.nx of the design file
+.param cell_nx = 8
+.csparam cell_nx = cell_nx
 
 Xbias IREF VCC VBB CAS1 CAS2 CAS3 CAS4 CAS5 CAS6 CAS7 CAS8 VSS bias_generator
 Xcell IN OUTC CASC VSS gain_cell
@@ -126,7 +127,7 @@ end
 let settled_vcc_first_ma = settled[0]
 let settled_iref_first_ma = settled[1]
 let settled_difference_pct = 100 * abs(settled[0] - settled[1]) / settled[0]
-let cell_peak_per_emitter_ma = cell_peak_ma / 8
+let cell_peak_per_emitter_ma = cell_peak_ma / cell_nx
 echo "settled_vcc_first_ma = $&settled_vcc_first_ma"
 echo "settled_iref_first_ma = $&settled_iref_first_ma"
 echo "settled_difference_pct = $&settled_difference_pct"

@@ -170,3 +170,9 @@ def test_benches_load_vbb_as_the_core_does(values):
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         found = re.findall(r"^XRLOAD VBB VSS VSS rppd (w=\S+ l=\S+)", text, re.M)
         assert found == [wanted], bench
+
+
+def test_power_up_divides_by_the_cells_nx(values):
+    text = (ROOT / "benches" / "power_up.sp").read_text()
+    assert re.findall(r"^\.param cell_nx = (\d+)$", text, re.M) == [str(design.gain_cell(values)["nx"])]
+    assert re.findall(r"^let cell_peak_per_emitter_ma = (.*)$", text, re.M) == ["cell_peak_ma / cell_nx"]

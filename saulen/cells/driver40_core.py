@@ -1,4 +1,4 @@
-"""Driver core: gain cells at the input line's tap pitch, termination, bias generator, decoupling, planes."""
+"""Layout of driver40_core."""
 
 import math
 
