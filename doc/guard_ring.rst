@@ -25,8 +25,15 @@ holds the device. A device passes when one ring around it has all of:
 - contacts on it with Metal1 over them;
 - that Metal1 carries a text ``VSS`` on a Metal1 layer (8/0, 8/2 or 8/25), or joins one on Metal1;
 - a width of at least ``[guard_ring].width_um`` everywhere (1.0 um now), measured on the ptap;
-- a shortest distance from the device's outline to the ring's inner edge of at most
-  ``[guard_ring].clearance_max_um`` (8.0 um now).
+- every side of the device's box at most ``[guard_ring].clearance_max_um`` (8.0 um now) from
+  the ring's inner edge, or from the next device inside the same ring where one faces that side.
+
+Each side is measured straight outward over its whole length, and its figure is the largest gap
+along it. So a row of mirror units in one ring is judged by the gaps inside the row and at its
+ends, and a device 2 um from one side of a large ring and 60 um from the others fails on the far
+sides. A side whose stretches see different things (a notched hole, or a neighbour that covers
+part of the side) takes its farthest stretch. The generators hold their own layouts to the same
+rule before Magic runs (``saulen.cells.guard_ring.clearance``), on the device boxes they draw.
 
 The limits come from ``designs/driver40.toml`` through ``saulen.design.guard_ring``; a missing or
 out-of-range ``[guard_ring]`` fails. The kit's npn13G2 PCell draws its own ptap ring with no
@@ -44,15 +51,16 @@ GDS, a folder with no GDS and a GDS without exactly one top cell fail too. On ot
     python3 -m saulen.checks.guard_ring [--design FILE] GDS_OR_FOLDER ...
 
 ``tests/test_guard_ring.py`` writes its layouts from ``tests/cases/guard_ring_layouts.py`` and
-tries a one-grid-step gap, a ring one grid step too narrow and too far, two devices of which one
-has no ring, a ring on VDD, passives only, MOS in rings, missing and garbled GDS, and the built
-gain cell.
+tries a one-grid-step gap, a ring one grid step too narrow, a device one grid step too far on each
+side in turn, two devices sharing a ring with the far one first and second, a gap inside a row,
+notched holes and partial neighbours, two devices of which one has no ring, a ring on VDD,
+passives only, MOS in rings, missing and garbled GDS, and the built gain cell.
 
 What it does not check
 ----------------------
 
-- The distance is the shortest one, to the nearest side of the ring: a device may sit far from
-  the other sides.
+- The sides are those of the device's box. A device whose outline is not a rectangle is
+  judged as its box.
 - Contacts and Metal1 need only be on the ring somewhere; their density along it and a closed
   Metal1 ring are not checked. Nor is an ntap ring around NWell, nor any DRC rule of the ring.
 - The VSS tie is on Metal1 alone: a ring reaching VSS through upper metals or a subcell port not

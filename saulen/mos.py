@@ -256,9 +256,3 @@ def tie_to_ring(script, row, net, inner):
                               (right - TIE_WIDTH, right, Rect(right, track.y0, inner.x1 + RING_OVERLAP, track.y1))):
             script.stack(Rect(x0, track.y0, x1, track.y1), 2)
             script.paint("metal1", reach)
-
-
-def clearance(row, inner):
-    """How far the unit farthest from the ring's inner edge sits from it."""
-    return max(min(unit.x0 - inner.x0, inner.x1 - unit.x1, unit.y0 - inner.y0, inner.y1 - unit.y1)
-               for unit in row.devices)

@@ -114,14 +114,14 @@ def test_generator_stops_before_magic(values, tmp_path, monkeypatch):
     assert calls == []
 
 
-@pytest.mark.parametrize("clearance, ok", [(3.15, False), (3.2, True)])
+@pytest.mark.parametrize("clearance, ok", [(4.35, False), (4.4, True)])
 def test_ring_too_far_is_refused(tmp_path, clearance, ok):
-    # the units' poly sits 3.19 um from the ring's inner edge
+    # the farthest side of a unit's poly sits 4.40 um from the ring or the next unit
     text = design.DESIGN_FILE.read_text().replace("clearance_max_um = 8.0", f"clearance_max_um = {clearance}")
     path = tmp_path / "design.toml"
     path.write_text(text)
     if ok:
-        assert build.script_for("bias_mirror", path).regions["clearance"] == pytest.approx(3.19)
+        assert build.script_for("bias_mirror", path).regions["clearance"] == pytest.approx(4.4)
     else:
         with pytest.raises(design.ParameterError, match="guard_ring.clearance_max_um"):
             build.script_for("bias_mirror", path)

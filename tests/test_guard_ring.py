@@ -18,6 +18,7 @@ _spec.loader.exec_module(cases)
 LIMITS = design.guard_ring(design.load())
 W, C = LIMITS["width_um"], LIMITS["clearance_max_um"]
 NO_RING = "no guard ring encloses it"
+MARGIN = cases.MARGIN
 
 
 def write(layout_spec, path):
@@ -66,9 +67,72 @@ def test_ring_width(tmp_path):
 def test_ring_clearance(tmp_path):
     code, lines = check(tmp_path, far=cases.npn_far(W, C, 0.005))
     assert code == 1
-    assert f"ring inner edge {C + 0.005:.3f} um from the device, over clearance_max_um" in lines[0]
+    for side in ("left", "right", "bottom", "top"):
+        assert f"ring inner edge {C + 0.005:.3f} um from the device's {side} side" in lines[0]
     code, lines = check(tmp_path, exact=cases.npn_far(W, C, 0.0))
     assert code == 0 and f"inner edge {C:.3f} um away" in lines[0]
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_one_side_past_the_limit(tmp_path, side):
+    code, lines = check(tmp_path, far=cases.npn_one_side(W, C, side, 0.005))
+    assert code == 1 and lines[-1] == "guard rings: FAIL (1 device)"
+    assert lines[0].endswith(f"FAIL: ring inner edge {C + 0.005:.3f} um from the device's {side} side, "
+                             f"over clearance_max_um {C:g} um")
+    code, lines = check(tmp_path, exact=cases.npn_one_side(W, C, side, 0.0))
+    assert code == 0 and f"inner edge {C:.3f} um away" in lines[0]
+
+
+@pytest.mark.parametrize("far_listed_first", [True, False])
+@pytest.mark.parametrize("far_side", ["left", "right"])
+def test_shared_ring_names_the_far_device(tmp_path, far_side, far_listed_first):
+    code, lines = check(tmp_path, row=cases.shared_row(W, C, far_side, far_listed_first))
+    far, near = ("2.000", "8.000") if far_side == "left" else ("8.000", "2.000")
+    assert code == 1 and len(lines) == 3 and lines[-1] == "guard rings: FAIL (1 device)"
+    assert any(f"npn13G2 at ({far}, 1.000) um: FAIL: ring inner edge {C + 0.005:.3f} um from the device's "
+               f"{far_side} side" in line for line in lines)
+    assert any(f"npn13G2 at ({near}, 1.000) um: PASS" in line for line in lines)
+
+
+def test_gap_inside_a_row(tmp_path):
+    code, lines = check(tmp_path, wide=cases.row_gaps(W, [C + 0.005]))
+    assert code == 1 and lines[-1] == "guard rings: FAIL (2 devices)"
+    assert f"next device {C + 0.005:.3f} um from the device's right side" in lines[0]
+    assert f"next device {C + 0.005:.3f} um from the device's left side" in lines[1]
+    code, lines = check(tmp_path, exact=cases.row_gaps(W, [C]))
+    assert code == 0 and all(f"inner edge {C:.3f} um away" in line for line in lines[:2])
+
+
+def test_row_of_three_judged_to_the_nearest_neighbour(tmp_path):
+    # the first device's right side sees the second 3 um away, not the third 10 um away
+    code, lines = check(tmp_path, three=cases.row_gaps(W, [3.0, 3.0]))
+    assert code == 0 and len(lines) == 4
+    assert all("inner edge 3.000 um away" in line for line in lines[:3])
+
+
+@pytest.mark.parametrize("near_left", [True, False])
+def test_notched_hole_judged_at_its_far_part(tmp_path, near_left):
+    code, lines = check(tmp_path, notch=cases.notched(W, C, 0.005, near_left))
+    assert code == 1 and f"ring inner edge {C + 0.005:.3f} um from the device's top side" in lines[0]
+    code, lines = check(tmp_path, exact=cases.notched(W, C, 0.0, near_left))
+    assert code == 0 and f"inner edge {C:.3f} um away" in lines[0]
+
+
+def test_shelf_between_devices_bounds_both(tmp_path):
+    # the ring's top and the other device lie beyond the shelf
+    code, lines = check(tmp_path, shelf=cases.shelf(W, C))
+    assert code == 0 and len(lines) == 3
+    assert f"inner edge {MARGIN:.3f} um away" in lines[0]
+    assert f"inner edge {C - 2.5:.3f} um away" in lines[1]
+
+
+@pytest.mark.parametrize("neighbour_left", [True, False])
+def test_neighbour_over_part_of_a_side(tmp_path, neighbour_left):
+    code, lines = check(tmp_path, part=cases.partial_neighbour(W, C, neighbour_left))
+    assert code == 1 and lines[-1] == "guard rings: FAIL (1 device)"
+    assert lines[0].endswith(f"npn13G2 at (2.000, 1.000) um: FAIL: ring inner edge {C + 0.005:.3f} um from "
+                             f"the device's top side, over clearance_max_um {C:g} um")
+    assert ": PASS" in lines[1]
 
 
 @pytest.mark.parametrize("bare_first", [False, True])

@@ -2,7 +2,8 @@ import klayout.db as kdb
 import pytest
 
 from saulen import design, mos
-from saulen.tcl import Script
+from saulen.cells import guard_ring
+from saulen.tcl import Rect, Script
 
 
 A = mos.Unit("A", "X", "S")
@@ -110,9 +111,37 @@ def test_ring_ties_and_clearance():
     assert len(reaches) == 2
     with pytest.raises(KeyError):
         mos.tie_to_ring(script, row, "Z", inner)
-    # the units sit nearer the top and bottom of the ring than its ends
-    nearest = min(row.devices[0].y0 - inner.y0, inner.y1 - row.devices[0].y1)
-    assert mos.clearance(row, inner) == pytest.approx(nearest)
+    # the ends of the row face the ring across the tie room, the rest face the next unit or the sides
+    first, last = row.devices[0], row.devices[-1]
+    farthest = max(first.x0 - inner.x0, inner.x1 - last.x1, last.x0 - first.x1, first.y0 - inner.y0,
+                   inner.y1 - first.y1)
+    assert guard_ring.clearance(row.devices, inner) == pytest.approx(farthest)
+
+
+# ring clearance of the generators
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_clearance_names_the_far_side(side):
+    inner = Rect(0, 0, 20, 10)
+    near = {"left": 1.0, "right": 1.0, "bottom": 1.0, "top": 1.0}
+    near[side] = 8.005
+    box = Rect(near["left"], near["bottom"], 20 - near["right"], 10 - near["top"])
+    assert guard_ring.clearance([box], inner) == pytest.approx(8.005)
+
+
+@pytest.mark.parametrize("far_first", [True, False])
+def test_clearance_of_two_devices_in_either_order(far_first):
+    # the second device leaves 8.005 um to the ring on its right; the first faces it across 0.6 um
+    inner = Rect(0, 0, 30, 10)
+    near, far = Rect(1, 1, 10, 9), Rect(10.6, 1, 21.995, 9)
+    devices = [far, near] if far_first else [near, far]
+    assert guard_ring.clearance(devices, inner) == pytest.approx(8.005)
+
+
+def test_clearance_takes_the_farthest_stretch_of_a_side():
+    # the neighbour covers the lower half of the right side only, so the upper half sees the ring
+    inner = Rect(0, 0, 30, 10)
+    assert guard_ring.clearance([Rect(1, 1, 10, 9), Rect(11, 1, 29, 5)], inner) == pytest.approx(20.0)
 
 
 # what Magic's generator drew

@@ -26,6 +26,7 @@ TRACK = 1.0
 TRACK_SPACE = 0.5
 TRACK_GAP = 0.5
 NPN_RING_MARGIN = 0.8
+RUNG_GAP = 0.8             # the row's lowest pSD to the rung under it
 ESCAPE_GAP = 0.6           # npn pSD to its base and collector drops
 DROP = 1.0
 COLLECTOR_PLATE = 1.8      # Metal1 over the collector bar; the collector current runs along it
@@ -178,7 +179,7 @@ def row_band(name, device, units, size, well_net=None, order=(), tie_vss=False, 
                 net = rename.get(net, net)
                 if net != "VSS":
                     exits.append(Exit(net, track))
-        return exits, mos.clearance(row, inner)
+        return exits, guard_ring.clearance(row.devices, inner)
 
     return Band(name, relative.width, relative.height, draw)
 
@@ -205,11 +206,12 @@ def mos_bands(params):
     return bands
 
 
-def npn_band(npns, params):
+def npn_band(npns, params, ring_width):
     """The npn13G2 in a row, the replica's emitter resistor right under Q1R, every other pin dropped on
     Metal2 to its own track below the row.
 
-    npns maps each instance of NPNS to its cell name and npn_geometry.
+    npns maps each instance of NPNS to its cell name and npn_geometry. A ptap rung between the row and
+    its tracks keeps the ring close under every npn13G2.
     """
     centres, cursor = {}, NPN_EDGE
     for name, *_ in NPNS:
@@ -221,20 +223,25 @@ def npn_band(npns, params):
     bottom = min(min(geometry["extent"].y0 for _, geometry in npns.values()),
                  resistor_y - resistor_length / 2 - RPPD_PSD_BEYOND)
     top = max(geometry["extent"].y1 for _, geometry in npns.values()) + NPN_RING_MARGIN
+    rung = bottom - RUNG_GAP
+    below_rung = rung - ring_width
     tracks = {net: index for index, net in enumerate(NPN_TRACKS)}
-    lowest = bottom - TRACK_GAP - len(NPN_TRACKS) * (TRACK + TRACK_SPACE) + TRACK_SPACE
+    lowest = below_rung - TRACK_GAP - len(NPN_TRACKS) * (TRACK + TRACK_SPACE) + TRACK_SPACE
     width = cursor - NPN_GAP + NPN_EDGE
     height = top - (lowest - TRACK_GAP)
 
     def draw(script, wiring, inner):
         origin_y = snap(inner.y1 - top)
 
+        opening = Rect(inner.x0, snap(origin_y + rung), inner.x1, inner.y1)
+        guard_ring.draw(script, opening, ring_width)
+
         def track_y(net):
-            high = origin_y + bottom - TRACK_GAP - tracks[net] * (TRACK + TRACK_SPACE)
+            high = origin_y + below_rung - TRACK_GAP - tracks[net] * (TRACK + TRACK_SPACE)
             return high - TRACK, high
 
         drops = {net: [] for net in NPN_TRACKS}
-        clearance = 0.0
+        bodies = []
         for name, collector_net, base_net, emitter_net in NPNS:
             cell, geometry = npns[name]
             emitter, base, collector = geometry["E"], geometry["B"], geometry["C"]
@@ -242,9 +249,7 @@ def npn_band(npns, params):
             right = geometry["extent"].x1 + ESCAPE_GAP + DROP
             x = inner.x0 + centres[name]
             script.place(cell, name, x, origin_y)
-            body = geometry["extent"].shift(x, origin_y)
-            clearance = max(clearance, min(body.x0 - inner.x0, inner.x1 - body.x1, body.y0 - inner.y0,
-                                           inner.y1 - body.y1))
+            bodies.append(geometry["extent"].shift(x, origin_y))
 
             if emitter_net == "RE":
                 replica_resistor(script, wiring, geometry, x, origin_y, resistor_y, resistor_width,
@@ -284,7 +289,7 @@ def npn_band(npns, params):
                 script.paint("via2", Rect(drop.x0, low, drop.x1, high))
             if net != "RM":
                 exits.append(Exit(net, track))
-        return exits, clearance
+        return exits, guard_ring.clearance(bodies, opening)
 
     return Band("npn", width, height, draw)
 
@@ -486,14 +491,14 @@ def build(params, ring, mirror_gds, folder):
     wiring = Wiring(script)
 
     # ladder of bands above the mirror
-    bands = mos_bands(params) + [npn_band(npns, params), resistor_band(params)]
-    ladder_width = snap(max(band.width for band in bands))
+    bands = mos_bands(params) + [npn_band(npns, params, width), resistor_band(params)]
     mirror_ring = mirror["ring"]
     x0 = 0.0
     y = snap(mirror_ring.y1 + MIRROR_GAP + width)
     exits, rings, farthest = [], [], 0.0
     for band in bands:
-        inner = Rect(x0 + width, y, x0 + width + ladder_width, snap(y + band.height))
+        # each opening only as wide as its band, so that no device sits far from the ring's right side
+        inner = Rect(x0 + width, y, x0 + width + snap(band.width), snap(y + band.height))
         band_exits, clearance = band.draw(script, wiring, inner)
         if clearance > ring["clearance_max_um"]:
             raise design.ParameterError("guard_ring.clearance_max_um", ring["clearance_max_um"],
@@ -505,7 +510,9 @@ def build(params, ring, mirror_gds, folder):
         script.ring("metal1", outer, width)
         rings.append(outer)
         y = inner.y1 + width
-    ladder = rings[0].union(rings[-1])
+    ladder = rings[0]
+    for outer in rings[1:]:
+        ladder = ladder.union(outer)
 
     # mirror below, its ring bridged to the ladder on Metal1
     mirror_x, mirror_y = ladder.x0 - mirror_ring.x0, 0.0

@@ -34,11 +34,11 @@ def build(params, ring):
 
     # ring, with the VSS tracks tied to it at both ends
     inner = mos.ring_inner(row)
-    clearance = mos.clearance(row, inner)
+    clearance = guard_ring.clearance(row.devices, inner)
     if clearance > ring["clearance_max_um"]:
         raise design.ParameterError("guard_ring.clearance_max_um", ring["clearance_max_um"],
-                                    f"at least {clearance:.2f} um, how far a bias_mirror unit sits from "
-                                    f"the ring's inner edge")
+                                    f"at least {clearance:.2f} um, how far a side of a bias_mirror unit sits "
+                                    f"from the ring or the next unit")
     mos.tie_to_ring(script, row, "VSS", inner)
     outer = guard_ring.draw(script, inner, ring["width_um"])
 

@@ -12,6 +12,7 @@ STACK_GAP = 0.6
 OUT_LIFT = 1.5            # Q2's collector bar to the OUT stack
 RING_MARGIN = 0.8
 RING_OVERLAP = 0.5        # Metal1 reaches into the ring's contact row
+CAP_GAP = 1.0             # the transistors' ring to the cap's Metal5
 
 
 def build(params, ring, folder):
@@ -81,8 +82,14 @@ def build(params, ring, folder):
     script.paint("metal1", Rect(base.x1 - 0.1, q2_y + base.y0, cas_rect.x0 + 0.1, q2_y + base.y1))
     script.stack(cas_rect, 5)
 
+    # The transistors get a ring of their own inside the cell's ring, so that every side of Q1 and Q2
+    # has a substrate tie within the clearance. It shares the outer ring's left and bottom sides.
     inner_bottom = min(re_extent.y0, extent.y0) - RING_MARGIN
-    cap_x = cas_rect.x1 + 1.0 - mim["Metal5"].x0
+    devices_box = extent.union(extent.shift(0, q2_y)).union(re_extent).union(in_rect).union(out_rect)
+    devices_box = devices_box.union(cas_rect)
+    device_inner = Rect(devices_box.x0 - RING_MARGIN, inner_bottom, devices_box.x1 + RING_MARGIN,
+                        devices_box.y1 + RING_MARGIN)
+    cap_x = device_inner.x1 + ring["width_um"] + CAP_GAP - mim["Metal5"].x0
     cap_y = inner_bottom + 0.5 - mim["Metal5"].y0
     script.place(cap_name, "C1", cap_x, cap_y)
     cap_top = mim["TopMetal1"].shift(cap_x, cap_y)
@@ -99,12 +106,15 @@ def build(params, ring, folder):
         script.paint("metal1", Rect(x - re_width / 2 + 0.1, inner_bottom - RING_OVERLAP, x + re_width / 2 - 0.1,
                                     head_bottom - 0.2))
 
-    # guard ring
-    content = extent.union(extent.shift(0, q2_y)).union(re_extent).union(in_rect).union(out_rect)
-    content = content.union(cas_rect).union(cap_m5)
+    # guard rings
+    content = devices_box.union(cap_m5)
     inner = Rect(content.x0 - RING_MARGIN, inner_bottom, content.x1 + RING_MARGIN,
                  content.y1 + RING_MARGIN)
     outer = guard_ring.draw(script, inner, ring["width_um"])
+    if device_inner.y1 + ring["width_um"] < inner.y1:
+        guard_ring.draw(script, device_inner, ring["width_um"])
+    else:
+        guard_ring.draw(script, Rect(device_inner.x0, device_inner.y0, device_inner.x1, inner.y1), ring["width_um"])
 
     script.regions.update(IN=in_rect, OUT=out_rect, CAS=cas_rect, VSS=vss_rect, ring=outer)
 

@@ -1,7 +1,4 @@
-"""Guard-ring check: every npn13G2 and MOS device of a built GDS in a closed ptap ring tied to VSS.
-
-python -m saulen.checks.guard_ring [--design FILE] PATH ...   (a PATH is a GDS file or a folder of them)
-"""
+"""Guard-ring check of built layouts."""
 
 import argparse
 import sys
@@ -74,16 +71,60 @@ def find_devices(flat):
     return sorted(found, key=lambda device: (device.box.center().y, device.box.center().x, device.kind))
 
 
-def _distance(device_edges, hole_edges):
-    best = None
-    for a in device_edges:
-        for b in hole_edges:
-            if a.intersects(b):
-                return 0.0
-            d = min(b.euclidian_distance(a.p1), b.euclidian_distance(a.p2),
-                    a.euclidian_distance(b.p1), a.euclidian_distance(b.p2))
-            best = d if best is None else min(best, d)
-    return best
+# each side turned to the top
+SIDES = (("left", kdb.Trans.R270), ("right", kdb.Trans.R90), ("bottom", kdb.Trans.R180),
+         ("top", kdb.Trans.R0))
+
+
+def _reach(box, hole_edges, others):
+    """(gap, what) for the top side of box: the largest gap from a point of the side straight up to
+    the first hole edge or other box, and whether that one is the "ring" or a "device"."""
+    left, right, top = box.left, box.right, box.top
+    stops = {left, right}
+    for edge in hole_edges:
+        stops.update(x for x in (edge.p1.x, edge.p2.x) if left < x < right)
+    for other in others:
+        stops.update(x for x in (other.left, other.right) if left < x < right)
+    stops = sorted(stops)
+
+    worst = (0.0, "ring")
+    for start, end in zip(stops, stops[1:]):
+        middle = (start + end) / 2
+
+        # Hole edges never cross, so the one nearest above the middle of a stretch is the nearest
+        # over all of it. A slanted edge is then judged at both ends of the stretch.
+        nearest, height = None, None
+        for edge in hole_edges:
+            (x0, y0), (x1, y1) = (edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)
+            if min(x0, x1) < middle < max(x0, x1):
+                y = y0 + (middle - x0) * (y1 - y0) / (x1 - x0)
+                if y >= top and (height is None or y < height):
+                    nearest, height = (x0, y0, x1, y1), y
+        x0, y0, x1, y1 = nearest
+
+        # devices above
+        blocked = [max(other.bottom - top, 0) for other in others
+                   if other.left < middle < other.right and other.top > top]
+        device_gap = min(blocked) if blocked else None
+
+        for x in (start, end):
+            gap, what = y0 + (x - x0) * (y1 - y0) / (x1 - x0) - top, "ring"
+            if device_gap is not None and device_gap < gap:
+                gap, what = device_gap, "device"
+            if gap > worst[0]:
+                worst = (gap, what)
+    return worst
+
+
+def _side_gaps(box, hole, others):
+    """(side, gap, what) for the four sides of box inside hole, others being the boxes of the other
+    devices in the same hole."""
+    result = []
+    for side, trans in SIDES:
+        edges = [edge.transformed(trans) for edge in hole.each_edge()]
+        gap, what = _reach(box.transformed(trans), edges, [other.transformed(trans) for other in others])
+        result.append((side, gap, what))
+    return result
 
 
 def _min_width(ring):
@@ -96,8 +137,8 @@ def _min_width(ring):
 class Rings:
     """Closed ptap rings of one layout and what hangs on them."""
 
-    def __init__(self, flat):
-        self.flat = flat
+    def __init__(self, flat, devices):
+        self.flat, self.devices = flat, devices
         ptap = (flat.region("Activ") & flat.region("pSD")) - flat.region("NWell") - flat.region("GatPoly")
         self.polygons = [polygon for polygon in ptap.merged().each() if polygon.holes() > 0]
         self.contacts = flat.region("Cont")
@@ -113,6 +154,12 @@ class Rings:
                 if (device.outline - kdb.Region(kdb.Polygon(hole))).is_empty():
                     result.append((hole.area(), polygon, hole))
         return sorted(result, key=lambda item: item[0])
+
+    def sharing(self, device, hole):
+        """Boxes of the other devices inside the same hole."""
+        inside = kdb.Region(kdb.Polygon(hole))
+        return [other.box for other in self.devices if other is not device
+                and other.box.inside(hole.bbox()) and (other.outline - inside).is_empty()]
 
     def problems(self, device, polygon, hole, limits):
         dbu = self.flat.dbu
@@ -130,12 +177,14 @@ class Rings:
         width_um = (width or 0) * dbu
         if width is not None and width < round(limits["width_um"] / dbu):
             found.append(f"ring {width_um:.3f} um wide, under width_um {limits['width_um']:g} um")
-        gap = _distance([edge for part in device.outline.each() for edge in part.each_edge()],
-                        list(hole.each_edge()))
-        gap_um = gap * dbu
-        if gap > round(limits["clearance_max_um"] / dbu) + 1e-6:
-            found.append(f"ring inner edge {gap_um:.3f} um from the device, over clearance_max_um "
-                         f"{limits['clearance_max_um']:g} um")
+        limit = round(limits["clearance_max_um"] / dbu)
+        gaps = _side_gaps(device.box, hole, self.sharing(device, hole))
+        for side, gap, what in gaps:
+            if gap > limit + 1e-6:
+                bound = "ring inner edge" if what == "ring" else "next device"
+                found.append(f"{bound} {gap * dbu:.3f} um from the device's {side} side, "
+                             f"over clearance_max_um {limits['clearance_max_um']:g} um")
+        gap_um = max(gap for _, gap, _ in gaps) * dbu
         return found, width_um, gap_um
 
 
@@ -164,7 +213,7 @@ def check_file(path, limits):
     name = Path(path).name
     if not devices:
         return [f"{name}: no npn13G2 or MOS device"], 0
-    rings = Rings(flat)
+    rings = Rings(flat, devices)
     lines, failed = [], 0
     for device in devices:
         verdict = judge(device, rings, limits)

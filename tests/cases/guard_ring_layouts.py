@@ -100,3 +100,83 @@ def mos_block(width, clearance):
         shapes += ring_shapes
         texts += ring_texts
     return {"shapes": shapes, "texts": texts}
+
+
+def _row(width, xs, hole, listed=None):
+    """npn13G2 subcells at (x, 0) for x in xs, instanced in the order listed, in one ring around hole."""
+    shapes, texts = _npn()
+    ring_shapes, ring_texts = _ring(*hole, width)
+    return {"cells": {"npn13G2_dev": {"shapes": shapes, "texts": texts}},
+            "instances": [("npn13G2_dev", x, 0.0) for x in (listed or xs)],
+            "shapes": ring_shapes, "texts": ring_texts}
+
+
+def npn_one_side(width, clearance, side, extra):
+    """Ring inner edge clearance + extra from one side of the device, MARGIN from the other three."""
+    far = dict.fromkeys(("left", "right", "bottom", "top"), MARGIN)
+    far[side] = clearance + extra
+    a, b, c, d = TRANS
+    return _row(width, [0.0], (a - far["left"], b - far["bottom"], c + far["right"], d + far["top"]))
+
+
+def shared_row(width, clearance, far_side, far_listed_first):
+    """Two npn13G2 MARGIN apart in one ring, MARGIN from it except beyond the device on far_side,
+    whose outer side sits clearance + 0.005 from it."""
+    a, b, c, d = TRANS
+    xs = [0.0, c - a + MARGIN]
+    left = clearance + 0.005 if far_side == "left" else MARGIN
+    right = clearance + 0.005 if far_side == "right" else MARGIN
+    far = xs[0] if far_side == "left" else xs[1]
+    listed = [far] + [x for x in xs if x != far]
+    if not far_listed_first:
+        listed.reverse()
+    return _row(width, xs, (a - left, b - MARGIN, xs[-1] + c + right, d + MARGIN), listed)
+
+
+def row_gaps(width, gaps):
+    """npn13G2 in a row with the given gaps between them, MARGIN from one ring around the row."""
+    a, b, c, d = TRANS
+    xs = [0.0]
+    for gap in gaps:
+        xs.append(xs[-1] + c - a + gap)
+    return _row(width, xs, (a - MARGIN, b - MARGIN, xs[-1] + c + MARGIN, d + MARGIN))
+
+
+def notched(width, clearance, extra, near_left):
+    """One device whose top side sees the ring clearance + extra away over half its length and MARGIN
+    away over the other half, under a ptap block hung from the ring (the left half if near_left)."""
+    a, b, c, d = TRANS
+    hole = (a - MARGIN, b - MARGIN, c + MARGIN, d + clearance + extra)
+    layout = _row(width, [0.0], hole)
+    middle = (a + c) / 2
+    x0, x1 = (hole[0], middle) if near_left else (middle, hole[2])
+    for layer in ("Activ", "pSD"):
+        layout["shapes"].append((layer, x0, d + MARGIN, x1, hole[3]))
+    return layout
+
+
+def partial_neighbour(width, clearance, neighbour_left):
+    """A device at the origin and a second one MARGIN above it that covers only 1 um of its top side
+    (the left end if neighbour_left); the rest of that side sees the ring clearance + 0.005 away."""
+    a, b, c, d = TRANS
+    above = a - 3.0 if neighbour_left else c - 1.0
+    shapes, texts = _npn()
+    cell = {"shapes": shapes, "texts": texts}
+    hole = (min(a, above) - MARGIN, b - MARGIN, max(c, above + c - a) + MARGIN, d + clearance + 0.005)
+    ring_shapes, ring_texts = _ring(*hole, width)
+    return {"cells": {"npn13G2_dev": cell},
+            "instances": [("npn13G2_dev", 0.0, 0.0), ("npn13G2_dev", above, d - b + MARGIN)],
+            "shapes": ring_shapes, "texts": ring_texts}
+
+
+def shelf(width, clearance):
+    """A ptap shelf 1 um thick from the ring's left side, MARGIN above one device and clearance - 2.5 um
+    below a second one, which is clearance + 0.5 above the first, so the shelf bounds both."""
+    a, b, c, d = TRANS
+    above = d - b + clearance + 0.5
+    hole = (a - MARGIN, b - MARGIN, c + MARGIN, above + d + MARGIN)
+    layout = _row(width, [0.0], hole)
+    layout["instances"].append(("npn13G2_dev", 0.0, above))
+    for layer in ("Activ", "pSD"):
+        layout["shapes"].append((layer, hole[0], d + MARGIN, c + 1.0, d + MARGIN + 1.0))
+    return layout

@@ -27,7 +27,7 @@ These two commands do all the set-up on a fresh machine of the `chip` kind (Magi
 | `make` | installs the package and numpy where they are missing, then builds every layout (`build/gds/`), netlist (`build/netlists/`) and the line ladders (`build/models/driver40_lines.spice`) from source |
 | `make check` | `make`, the unit tests (`pytest`), the re-simulation of the cell-count study's committed optimum (`make study-check`), the guard-ring check (`make check-guard-rings`), `signoff run signoff/driver40.toml` whole, then prints `signoff/pending` |
 
-`make check-guard-rings` alone holds every npn13G2 and MOS device in every built GDS to a closed ptap ring tied to VSS, at least `[guard_ring].width_um` wide and within `clearance_max_um` of the device (see the Guard-ring check page). The missing_guard_ring fault leaves the ring out of the gain cell and must fail it.
+`make check-guard-rings` alone holds every npn13G2 and MOS device in every built GDS to a closed ptap ring tied to VSS, at least `[guard_ring].width_um` wide, with every side of the device within `clearance_max_um` of the ring or of the next device inside it (see the Guard-ring check page). The missing_guard_ring fault leaves the ring out of the gain cell and must fail it.
 
 `make sparam-plot` draws S21, S11, S22 and the group delay at the five corners (`doc/views/driver40_sparam.png`) from the Touchstone files that the sparam bench of the last `signoff run` left in `build/sparam/`.
 
