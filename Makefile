@@ -15,7 +15,7 @@ LAYOUT_SOURCES := $(filter-out saulen/view.py saulen/netlist.py,$(wildcard saule
   designs/driver40.toml
 
 .PHONY: all install layouts netlists models views study study-check termination-study test check clean check-guard-rings \
-  sparam-plot
+  sparam-plot cas-window
 
 all: install layouts netlists models
 
@@ -65,6 +65,10 @@ study: install netlists
 # reads the termination_dc figures of the last signoff run
 termination-study: install layouts
 	$(PYTHON) -m saulen.studies.termination
+
+# not part of CI: THD at the slow-hot corners against the CAS drop, 10 runs
+cas-window: install netlists models
+	$(PYTHON) -m saulen.studies.cas_window
 
 study-check: install netlists
 	$(PYTHON) -m saulen.studies.cell_count --check
