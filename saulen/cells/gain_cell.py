@@ -110,11 +110,10 @@ def build(params, ring, folder):
     content = devices_box.union(cap_m5)
     inner = Rect(content.x0 - RING_MARGIN, inner_bottom, content.x1 + RING_MARGIN,
                  content.y1 + RING_MARGIN)
-    outer = guard_ring.draw(script, inner, ring["width_um"])
-    if device_inner.y1 + ring["width_um"] < inner.y1:
-        guard_ring.draw(script, device_inner, ring["width_um"])
-    else:
-        guard_ring.draw(script, Rect(device_inner.x0, device_inner.y0, device_inner.x1, inner.y1), ring["width_um"])
+    width = ring["width_um"]
+    outer = guard_ring.draw(script, inner, width)
+    top = device_inner.y1 if device_inner.y1 + 2 * width < inner.y1 else inner.y1
+    guard_ring.draw(script, Rect(device_inner.x0, device_inner.y0, device_inner.x1, top), width)
 
     script.regions.update(IN=in_rect, OUT=out_rect, CAS=cas_rect, VSS=vss_rect, ring=outer)
 
@@ -122,5 +121,5 @@ def build(params, ring, folder):
     script.label("IN", "metal7", in_rect.grow(-1.0), port=1, direction="input")
     script.label("OUT", "metal7", out_rect.grow(-1.0), port=2, direction="output")
     script.label("CAS", "metal6", cas_rect.grow(-1.0), port=3, direction="input")
-    script.label("VSS", "metal1", guard_ring.label_rect(outer, ring["width_um"]), port=4)
+    script.label("VSS", "metal1", guard_ring.label_rect(outer, width), port=4)
     return script
