@@ -115,8 +115,9 @@ row's left end, which makes the diode. Both VSS tracks are tied to the ring's Me
 ends through Via1 and Via2 stacks. The bias generator draws its NMOS and PMOS rows with the
 same module.
 
-The ring is 1.0 um wide and its inner edge is at most 3.19 um from any unit's poly (3.56 um
-from its diffusion), inside the 8 um that the guard_ring table allows. The cell is 86.7 um by
+The ring is 1.0 um wide. Every side of every unit's poly is at most 4.40 um from the ring or from
+the next unit (4.58 um for the diffusion, as the guard-ring check measures it), inside the 8 um
+that the guard_ring table allows. The cell is 86.7 um by
 15.2 um (1317.8 um2 in signoff's area figure).
 
 Schematic figures

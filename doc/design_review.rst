@@ -54,7 +54,10 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
        the schematic at typical and both res corners. The operating_point bench prints the tap-1
        offset beside the line's drop (``cas1_offset_mv``, ``line_drop1_mv``) and the cell's Q2 VCE
        at every corner: on the extracted block at commit 5759270 the offset is 75.3 mV against a
-       71.0 mV drop at typical, and Q2 sits at 1.29 to 1.42 V. The divider follows temperature but not TopMetal2's sheet corner
+       71.0 mV drop at typical, and Q2 sits at 1.29 to 1.42 V. The own row cell_q2_vce holds that
+       Q2 between 1.27 and 1.60 V at every corner (1.292 to 1.417 V in ``signoff run`` at commit
+       fc93bdb), and the short_cas_reference fault, a CAS drop about 48 mV low, must fail it. The
+       divider follows temperature but not TopMetal2's sheet corner
        (``saulen:miss:cas_divider_sheet``, a strict xfail in ``tests/test_bias.py``). The least and
        largest Q2 VCE over every cell, and the distortion bench, come with driver40_core.
    * - 3
@@ -127,10 +130,14 @@ Q2 with ideal bias, and the input and output capacitance at all five corners.
      - bias_mirror and the Q1 replica get guard rings, and the check runs on every built GDS that
        holds an npn13G2 or a MOS device.
      - ``make check-guard-rings`` (``saulen/checks/guard_ring.py``) in ``make check``, passing on
-       every built GDS. ``tests/test_guard_ring.py`` tries a gap, a ring too narrow and too far by
-       one grid step, two devices in both orders, a ring on VDD, passives only, and missing and
-       garbled GDS. The missing_guard_ring fault in ``signoff run`` is caught by the check (and
-       by signoff's lvs of gain_cell, which loses its VSS port).
+       every built GDS. It holds every side of a device within 8 um of the ring or of the next
+       device in it, so the gain cell's transistors have a ring of their own and the bias
+       generator's openings fit their bands (commit f33c4a2). ``tests/test_guard_ring.py`` tries a
+       gap, a ring too narrow by one grid step, a device one grid step too far on each side in
+       turn, two devices sharing a ring in both orders, two devices without and with a ring in
+       both orders, a ring on VDD, passives only, and missing and garbled GDS. The
+       missing_guard_ring fault in ``signoff run`` is caught by the check (and by signoff's lvs of
+       gain_cell, which loses its VSS port).
    * - 9
      - The CI budget had no room for a point of the cell-count study, no 2-core time and no
        compression bench.
