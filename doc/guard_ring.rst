@@ -4,8 +4,8 @@ Guard-ring check
 ``make check-guard-rings`` reads every ``build/gds/*.gds`` after ``make layouts`` and holds each
 npn13G2 and each MOS device in it to a ptap guard ring tied to VSS. ``make check`` runs it, so CI
 does. The check is our own (``saulen/checks/guard_ring.py``, KLayout Python); signoff's drc and lvs
-do not ask for a guard ring. The fault ``missing_guard_ring`` leaves the gain cell's ring out and
-must be caught by it.
+do not ask for a guard ring. The fault ``missing_guard_ring`` leaves both of the gain cell's rings
+out and ``missing_transistor_ring`` only the transistors' own ring, and the check must catch each.
 
 What it requires
 ----------------

@@ -8,11 +8,11 @@ Every cell is a Python generator that writes a Magic Tcl script, and Magic write
 
 | Cell | Contents | Ports | Sign-off |
 |---|---|---|---|
-| `gain_cell` | Q1 and Q2 (npn13G2, Nx = 8), Re of 25.93 ohm as two parallel rppd branches, 3 pF cap_cmim from CAS to VSS, guard ring | IN, OUT, CAS, VSS | drc, lvs, pex and its own bench |
+| `gain_cell` | Q1 and Q2 (npn13G2, Nx = 8), Re of 25.93 ohm as two parallel rppd branches, 3 pF cap_cmim from CAS to VSS, a guard ring around the cell and one around Q1 and Q2 | IN, OUT, CAS, VSS | drc, lvs, pex, its own bench and the guard-ring check |
 | `finger_resistor` | one rppd finger (19.2 by 19.965 um, 273.9 ohm) with 56 contacts per head and via stacks to TopMetal2, in a ptap ring | LINE, SUPPLY, VSS | drc, lvs, pex |
 | `termination` | six `finger_resistor` at 25 um pitch, strapped to a TopMetal2 VTERM bus | T1 to T6, VTERM, VSS | drc, lvs, pex, the termination_dc bench and the open_finger fault |
 | `bias_mirror` | sg13_hv_nmos mirror 1:5 (two diode and ten output units of w = 10 um, l = 2 um, one row with end dummies), guard ring | IREF, IOUT, VSS | drc, lvs, pex |
-| `bias_generator` | `bias_mirror`, PMOS mirror, Q1 and Q2 replica with its own Re and follower for VBB, VBE multiplier, CAS amplifier and rsil divider for CAS1 to CAS8, guard rings | IREF, VCC, VBB, CAS1 to CAS8, VSS | drc, lvs, pex, the operating_point and power_up benches |
+| `bias_generator` | `bias_mirror`, PMOS mirror, Q1 and Q2 replica with its own Re and follower for VBB, VBE multiplier, CAS amplifier and rsil divider for CAS1 to CAS8, guard rings | IREF, VCC, VBB, CAS1 to CAS8, VSS | drc, lvs, pex, the operating_point and power_up benches, the short_cas_reference fault |
 | `driver40_core` | eight `gain_cell` at the input line's tap pitch, `termination`, `bias_generator`, the input line's 50 ohm end resistor, VBB and VTERM decoupling, Metal1 planes under both lines and a ground bus, with a TopMetal2 port at every line tap | IN1 to IN8, OUT1 to OUT8, T1 to T6, INEND, VCC, VTERM, IREF, VSS | drc, lvs, pex, the guard-ring check and the sparam bench |
 | `guard_ring` | ptap ring of Activ, pSD, Cont and Metal1 | VSS | none of its own: it holds no device, so it is signed off inside every cell that uses it, and `make check-guard-rings` holds every npn13G2 and MOS device to one |
 
@@ -27,7 +27,7 @@ These two commands do all the set-up on a fresh machine of the `chip` kind (Magi
 | `make` | installs the package and numpy where they are missing, then builds every layout (`build/gds/`), netlist (`build/netlists/`) and the line ladders (`build/models/driver40_lines.spice`) from source |
 | `make check` | `make`, the unit tests (`pytest`), the re-simulation of the cell-count study's committed optimum (`make study-check`), the guard-ring check (`make check-guard-rings`), `signoff run signoff/driver40.toml` whole, then prints `signoff/pending` |
 
-`make check-guard-rings` alone holds every npn13G2 and MOS device in every built GDS to a closed ptap ring tied to VSS, at least `[guard_ring].width_um` wide, with every side of the device within `clearance_max_um` of the ring or of the next device inside it (see the Guard-ring check page). The missing_guard_ring fault leaves the ring out of the gain cell and must fail it.
+`make check-guard-rings` alone holds every npn13G2 and MOS device in every built GDS to a closed ptap ring tied to VSS, at least `[guard_ring].width_um` wide, with every side of the device within `clearance_max_um` of the ring or of the next device inside it (see the Guard-ring check page). The missing_guard_ring fault leaves both rings out of the gain cell, and missing_transistor_ring only the transistors' own ring, and each must fail it.
 
 `make sparam-plot` draws S21, S11, S22 and the group delay at the five corners (`doc/views/driver40_sparam.png`) from the Touchstone files that the sparam bench of the last `signoff run` left in `build/sparam/`.
 
@@ -45,7 +45,7 @@ The lines are TopMetal2 microstrips over a Metal1 plane. `saulen/lines.py` model
 
 `make termination-study` repeats the paper's 45.9 ohm sum for our termination. It counts the cuts in the built finger, solves the DC ladder of fingers, extension and VTERM bus at the five corners, and compares it with the termination_dc figures of the last `signoff run`, writing `doc/studies/termination.csv`. It is written up in the Termination study.
 
-`make study` runs the cell-count study, which sweeps N from 1 to 12 on the schematic gain cell and the line ladders and writes `doc/studies/cell_count.csv` and `.png`. It is not part of CI. Its result and the choice of N are written up in the Cell-count study. The studies are under `doc/studies/`.
+`make study` runs the cell-count study, which sweeps N from 1 to 12 on the schematic gain cell and the line ladders and writes `doc/studies/cell_count.csv` and `.png`. It is not part of CI. Its result and the choice of N are written up in the Cell-count study. `make cas-window` runs the same fixture at the committed optimum with the CAS drop swept, at both slow-hot corners, and writes `doc/studies/cas_window.csv`; it backs the cell_q2_vce row and is written up in the driver40 design notes (Q2 window). The studies are under `doc/studies/`.
 
 ## Layout
 
