@@ -59,7 +59,7 @@ The block is 186.4 by 209.5 um (commit f33c4a2). The mirror sits at the bottom l
 of ptap rings above it holds the NMOS sink rows, the amplifier's pair, load and pass devices, the
 PMOS mirror rows, the four npn13G2 and the rppd. Each opening of the ladder is only as wide as its
 own band, and a ptap rung runs between the npn13G2 row and its tracks, so that every side of every
-device is within 8 um of the ring or of the next device (7.18 um at most in the guard-ring check).
+device is within 8 um of the ring or of the next device (7.18 um at most in the guard-ring check at commit f33c4a2).
 Each band brings its nets out to the right, to
 one Metal4 trunk per net, and the three cmim lie over the ladder. The rsil string and the
 TopMetal2 pads of VBB and CAS1 to CAS8 run up the right edge, with IREF and VCC at the bottom.

@@ -116,7 +116,7 @@ ends through Via1 and Via2 stacks. The bias generator draws its NMOS and PMOS ro
 same module.
 
 The ring is 1.0 um wide. Every side of every unit's poly is at most 4.40 um from the ring or from
-the next unit (4.58 um for the diffusion, as the guard-ring check measures it), inside the 8 um
+the next unit (4.58 um for the diffusion, as the guard-ring check measures it, both at commit f33c4a2), inside the 8 um
 that the guard_ring table allows. The cell is 86.7 um by
 15.2 um (1317.8 um2 in signoff's area figure).
 
