@@ -25,6 +25,25 @@ IOUT 0 OUT dc 0 ac 0
 
 .control
 
+* Emitter balance. Q2 carries Q1's collector current less its own base current, so at a current
+* where ohmic drops and self-heating are negligible VBE(Q1) - VBE(Q2) is Vt ln(A2 / A1) plus about
+* Vt / beta. Q1 and Q2 have the same emitter count, so one emitter lost from either moves it by
+* Vt ln(8 / 7): 3.1 mV at 0 C, 3.5 mV at 27 C, 4.1 mV at 85 C.
+dc VBASE 0.5 1.2 1m
+let q1_current = i(vtee) - i(vcas)
+let balance = (v(in) - v(xdut.emit)) - (v(cas) - v(xdut.mid))
+let last = length(q1_current) - 1
+let k = 0
+while (k lt last) and (q1_current[k] lt 100u)
+  let k = k + 1
+end
+if (k eq 0) or (q1_current[k] lt 100u)
+  echo "no base voltage from 0.5 to 1.2 V gives 0.1 mA in Q1, so nothing is measured"
+  quit
+end
+let emitter_balance_mv = 1e3 * (balance[k-1] + (100u - q1_current[k-1]) * (balance[k] - balance[k-1]) / (q1_current[k] - q1_current[k-1]))
+echo "emitter_balance_mv = $&emitter_balance_mv"
+
 * base search
 * Q1's collector current is taken at the ports, as the DC into OUT plus the Q2
 * base current drawn from CAS. We sweep the base and interpolate, once coarse and

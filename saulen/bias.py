@@ -92,14 +92,25 @@ def divider_currents(params, base_ma=None):
     return [sink + base * (index + 1) for index in range(cells)]
 
 
-def tap_offsets(params, res="typ", temp_c=27.0, base_ma=None):
-    """CASTOP to each CAS tap, cell 1 first, from the rsil divider."""
+def divider_steps_ohm(params, res="typ", temp_c=27.0):
+    """The rsil string's steps, CAS2 to CAS1 first and CASTOP to CAS8 last, heads included."""
     if res not in pdk.RSIL_SHEET_CORNERS:
         raise BiasError(f"res corner {res!r} is not one of {', '.join(pdk.RSIL_SHEET_CORNERS)}")
     sheet = pdk.RSIL_SHEET_CORNERS[res]
-    drops = [pdk.rsil_ohm(params["divider_width_um"], length, sheet, temp_c) * current * 1e-3
-             for length, current in zip(params["divider_lengths_um"], divider_currents(params, base_ma))]
+    return [pdk.rsil_ohm(params["divider_width_um"], length, sheet, temp_c) for length in params["divider_lengths_um"]]
+
+
+def tap_offsets(params, res="typ", temp_c=27.0, base_ma=None):
+    """CASTOP to each CAS tap, cell 1 first, from the rsil divider."""
+    drops = [ohm * current * 1e-3 for ohm, current in
+             zip(divider_steps_ohm(params, res, temp_c), divider_currents(params, base_ma))]
     return [sum(drops[index:]) for index in range(len(drops))]
+
+
+def cas1_string_ohm(params, res="typ", temp_c=27.0):
+    """The rsil string from CASTOP down to CAS1: the near-end tap's source resistance above the
+    CAS buffer's output, since the string's sink below CAS1 is a current source."""
+    return sum(divider_steps_ohm(params, res, temp_c))
 
 
 def divider_lengths(params, sheet_ohm=lines.TYPICAL_SHEET, temp_c=27.0):

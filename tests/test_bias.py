@@ -1,12 +1,8 @@
-import copy
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import kit_ngspice
 from saulen import bias, design, lines, pdk
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,23 +113,12 @@ def test_bad_res_corner(params):
 # against a DC simulation of the schematic
 
 def simulate(work, res):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     for name in ("bias_mirror", "bias_generator"):
         assert (NETLISTS / f"{name}.spice").is_file(), f"build/netlists/{name}.spice is missing: run make netlists"
-    models = pdk.pdk_root() / pdk.KIT / "libs.tech" / "ngspice" / "models"
     text = (CASES / "bias_generator_dc.sp").read_text()
-    text = text.replace("{models}", str(models)).replace("{res}", res).replace("{netlists}", str(NETLISTS))
+    text = text.replace("{models}", str(kit_ngspice.models())).replace("{res}", res).replace("{netlists}", str(NETLISTS))
     text = text.replace("{base_a}", f"{BASE_MA * 1e-3:g}")
-    work.mkdir(parents=True, exist_ok=True)
-    kit_init = pdk.pdk_root() / pdk.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    (work / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
-    (work / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK=pdk.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=environment, capture_output=True,
-                            text=True, timeout=120)
-    output = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = ([-+0-9.eE]+)$", output, re.MULTILINE)}
+    figures, output = kit_ngspice.run(work, text, timeout=120)
     assert {"vbb_v", "cas_drop_v", "offset8"} <= set(figures), f"ngspice printed no figures:\n{output[-2000:]}"
     return figures
 
