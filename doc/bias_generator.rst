@@ -46,6 +46,14 @@ CASTOP by the output line's DC drop at that cell's tap, as the line model gives 
 TopMetal2's 3800 ppm/K. No kit resistor follows TopMetal2's sheet corner, so the offsets do not
 follow it (see Limits). The string carries no signal from OUT.
 
+**Source impedance at CAS1.** The sink under CAS1 is a current source, so the near-end tap sees the
+whole string (67.9 ohm by hand at typical, ``saulen.bias.cas1_string_ohm``) over the buffer's
+closed-loop output at CASTOP. The gain_cell_cas bench prints both on the extracted block: 77.1 ohm
+at CAS1 and 6.3 ohm at CASTOP at typical, and 22 to 23 ohm at CASTOP at both slow-hot corners,
+where the pass device has the least headroom (figures and run in the Gain cell datasheet, section
+CAS on the bias generator). The buffer's loop gain falls from about 100 kHz, and from
+a few hundred MHz up the cells' own cmim hold their CAS.
+
 **Guard rings.** Every npn13G2 and every MOS device sits in a ptap ring tied to VSS, checked by
 ``make check-guard-rings``. VTERM is not a port of the block, so self-biased operation, which
 raises VTERM alone, leaves the bias where it is.

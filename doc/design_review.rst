@@ -19,7 +19,9 @@ power_up benches, the bias equations and the guard-ring check, and driver40_core
 bench. The gain cell layout is drawn with
 the Nx of the design file, and the
 gain_cell bench prints the cell's transconductance at 1 and 50 GHz, the quiescent VCE of Q1 and
-Q2 with ideal bias, and the input and output capacitance at all five corners.
+Q2 with ideal bias, the input and output capacitance and the emitter balance of Q1 against Q2 at
+all five corners. The gain_cell_cas bench feeds the cell's CAS from the extracted bias generator,
+so that its rows see the cell's CAS decoupling.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ Every cell is a Python generator that writes a Magic Tcl script, and Magic write
 
 | Cell | Contents | Ports | Sign-off |
 |---|---|---|---|
-| `gain_cell` | Q1 and Q2 (npn13G2, Nx = 8), Re of 25.93 ohm as two parallel rppd branches, 3 pF cap_cmim from CAS to VSS, a guard ring around the cell and one around Q1 and Q2 | IN, OUT, CAS, VSS | drc, lvs, pex, its own bench and the guard-ring check |
+| `gain_cell` | Q1 and Q2 (npn13G2, Nx = 8), Re of 25.93 ohm as two parallel rppd branches, 3 pF cap_cmim from CAS to VSS, a guard ring around the cell and one around Q1 and Q2 | IN, OUT, CAS, VSS | drc, lvs, pex, the gain_cell bench, the gain_cell_cas bench (CAS fed from the extracted bias generator), the guard-ring check, and the halved_degeneration, missing_cas_decoupling and lost_emitter_finger faults |
 | `finger_resistor` | one rppd finger (19.2 by 19.965 um, 273.9 ohm) with 56 contacts per head and via stacks to TopMetal2, in a ptap ring | LINE, SUPPLY, VSS | drc, lvs, pex |
 | `termination` | six `finger_resistor` at 25 um pitch, strapped to a TopMetal2 VTERM bus | T1 to T6, VTERM, VSS | drc, lvs, pex, the termination_dc bench and the open_finger fault |
 | `bias_mirror` | sg13_hv_nmos mirror 1:5 (two diode and ten output units of w = 10 um, l = 2 um, one row with end dummies), guard ring | IREF, IOUT, VSS | drc, lvs, pex |
@@ -37,7 +37,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 The project needs the machine's `signoff` tool, which is its sign-off. `signoff run signoff/driver40.toml` checks drc, lvs and pex of every listed cell and simulates every bench row at the five corners of the specification on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`, the list of what is not met or not built yet.
 
-The specification's rows and corners are the locked copy in `signoff/driver40.limits.toml`, which is never edited here. Rows of our own (the gain cell's bench, power-up) are in `signoff/driver40.toml`. The small-signal rows are simulated on the extracted `driver40_core` with the line ladders between its taps (`benches/sparam.sp`), and `python3 -m saulen.measure.sparam` turns the two-port data into the figures. The bias generator's expected levels come from `saulen/bias.py`, whose equations are tested against a DC simulation of the schematic.
+The specification's rows and corners are the locked copy in `signoff/driver40.limits.toml`, which is never edited here. Rows of our own (the gain cell's two benches, the operating point, power-up, VTERM decoupling) are in `signoff/driver40.toml`. The small-signal rows are simulated on the extracted `driver40_core` with the line ladders between its taps (`benches/sparam.sp`), and `python3 -m saulen.measure.sparam` turns the two-port data into the figures. The bias generator's expected levels come from `saulen/bias.py`, whose equations are tested against a DC simulation of the schematic; the same module gives the CAS1 tap's source resistance, against which the gain_cell_cas bench is tested on the schematic.
 
 ## Lines and studies
 
