@@ -3,8 +3,9 @@ gain_cell_cas testbench: one gain cell with CAS from the bias generator's CAS1 t
 * The cell's CAS is fed by the extracted bias generator, as the near-end cell of driver40_core is,
 * so that at high frequency only the cell's own decoupling holds CAS. The other taps carry their
 * cells' base currents as DC sinks. VBB carries the core's load resistor. The cell drives a 20 ohm
-* load through a bias tee, as on the gain_cell bench. The core's CAS wiring from the generator to
-* the cell is not here; it adds series resistance, so the cell's decoupling matters more there.
+* load through a bias tee, as on the gain_cell bench. Not here: the core's CAS wiring from the
+* generator to the cell, and the other cells' decoupling, which reaches CAS1 in the core through
+* that wiring and the rsil string.
 
 Xgen IREF VCC VBB CAS1 CAS2 CAS3 CAS4 CAS5 CAS6 CAS7 CAS8 VSS bias_generator
 Xdut IN OUT CAS VSS gain_cell
