@@ -49,9 +49,15 @@ follow it (see Limits). The string carries no signal from OUT.
 **Source impedance at CAS1.** The sink under CAS1 is a current source, so the near-end tap sees the
 whole string (67.9 ohm by hand at typical, ``saulen.bias.cas1_string_ohm``) over the buffer's
 closed-loop output at CASTOP. The gain_cell_cas bench prints both on the extracted block: 77.1 ohm
-at CAS1 and 6.3 ohm at CASTOP at typical, and 22 to 23 ohm at CASTOP at both slow-hot corners,
-where the pass device has the least headroom (figures and run in the Gain cell datasheet, section
-CAS on the bias generator). The buffer's loop gain falls from about 100 kHz, and from
+at CAS1 and 6.3 ohm at CASTOP at typical, and 22 to 23 ohm at CASTOP at both slow-hot corners
+(figures and run in the Gain cell datasheet, section CAS on the bias generator). The schematic
+shows the same, 19.4 ohm at slow_hot_res_high against 6.0 ohm at typical. Operating points printed
+from copies of those two schematic runs at commit 292197a (scratch, not kept) show why: the pass
+device needs 1.26 V from source to gate at slow_hot_res_high against 1.14 V at typical, so the
+amplifier's output node sits lower, and the input pair, whose sources sit a VGS under CASTOP, is
+left 0.27 to 0.29 V from drain to source against 0.34 to 0.42 V at typical. The first stage then
+has less gain, and so does the loop. The pass device itself has 0.46 V from source to drain there.
+The cell_q2_vce row, on the extracted block with a cell on CAS1, holds the DC result. The buffer's loop gain falls from about 100 kHz, and from
 a few hundred MHz up the cells' own cmim hold their CAS.
 
 **Guard rings.** Every npn13G2 and every MOS device sits in a ptap ring tied to VSS, checked by
