@@ -2,6 +2,7 @@
 on the schematic at typical."""
 
 import math
+import tomllib
 from pathlib import Path
 
 import kit_ngspice
@@ -24,6 +25,14 @@ def run_bench(work, bench, cells):
               f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerCAP.lib cap_typ",
               f".lib {models}/cornerRES.lib res_typ", ".temp 27", ".param vdd=2.5", ".include cells.spice"]
     return kit_ngspice.run(work, title + "\n" + "\n".join(header) + "\n" + body, {"cells.spice": cells})
+
+
+def row(name):
+    """The limits of one of our own rows in the sign-off configuration."""
+    with open(ROOT / "signoff" / "driver40.toml", "rb") as handle:
+        rows = [spec for spec in tomllib.load(handle)["spec"] if spec["name"] == name]
+    assert len(rows) == 1, f"no single row {name} in signoff/driver40.toml"
+    return rows[0]
 
 
 def stand_in_cell(nx1=8, nx2=8, re_ohm=26.0, ccas="3p"):
@@ -101,6 +110,13 @@ def test_gain_cell_cas_prints_nothing_without_10_ma(tmp_path):
     assert figures == {}
 
 
+@pytest.mark.parametrize("bench", ["gain_cell", "gain_cell_cas"])
+def test_garbled_cells_print_nothing(tmp_path, bench):
+    garbled = stand_in_cell().replace("BQ1 mid emit I =", "BQ1 mid emit I").replace(".ends", "")
+    figures, output = run_bench(tmp_path, bench, garbled + stand_in_generator())
+    assert figures == {}, output[-2000:]
+
+
 def test_gain_cell_cas_prints_nothing_without_a_generator(tmp_path):
     figures, output = run_bench(tmp_path, "gain_cell_cas", stand_in_cell())
     assert figures == {}, output[-2000:]
@@ -122,3 +138,44 @@ def test_cas_source_is_the_string_over_the_buffer(schematic):
     assert figures["cas_source_ohm"] - figures["cas_top_ohm"] == pytest.approx(string, rel=0.02), output[-2000:]
     # the buffer's closed-loop output at 10 kHz is a few ohms, well under the string
     assert 0.0 < figures["cas_top_ohm"] < 0.2 * string
+
+
+# Stand-ins just inside and just past each new row's limits give figures on the same sides. The row
+# itself is judged by sign-off; this holds the bench's figure to the design it stands for.
+
+def cap_for(impedance, hertz, source_ohm=76.0):
+    """The CAS cap that gives |source_ohm in parallel with it| = impedance at hertz."""
+    return math.sqrt(1 / impedance ** 2 - 1 / source_ohm ** 2) / (2 * math.pi * hertz)
+
+
+@pytest.mark.parametrize("name, figure, hertz", [("gain_cell_cas_z_1g", "cas_z_1g_ohm", 1e9),
+                                                  ("gain_cell_cas_z_20g", "cas_z_20g_ohm", 20e9)])
+@pytest.mark.parametrize("scale", [0.98, 1.02])
+def test_cas_impedance_either_side_of_its_limit(tmp_path, name, figure, hertz, scale):
+    limit = row(name)["max"]
+    farad = cap_for(limit * scale, hertz)
+    figures, output = run_bench(tmp_path, "gain_cell_cas", stand_in_cell(ccas=f"{farad:.6e}") + stand_in_generator())
+    assert figures[figure] == pytest.approx(limit * scale, rel=2e-3), output[-2000:]
+    assert (figures[figure] > limit) == (scale > 1)
+
+
+@pytest.mark.parametrize("side, scale", [("max", 0.95), ("max", 1.05), ("min", 0.95), ("min", 1.05)])
+def test_emitter_balance_either_side_of_its_limits(tmp_path, side, scale):
+    limit = row("gain_cell_emitter_balance")[side]
+    # Q2's units over Q1's set the balance to Vt ln(nx2 / nx1)
+    nx2 = 8 * math.exp(limit * scale * 1e-3 / VT)
+    figures, output = run_bench(tmp_path, "gain_cell", stand_in_cell(8, f"{nx2:.8f}"))
+    assert figures["emitter_balance_mv"] == pytest.approx(limit * scale, abs=0.02), output[-2000:]
+    outside = figures["emitter_balance_mv"] > limit if side == "max" else figures["emitter_balance_mv"] < limit
+    assert outside == (scale > 1)
+
+
+@pytest.mark.parametrize("side, scale", [("max", 0.99), ("max", 1.01), ("min", 0.99), ("min", 1.01)])
+def test_gm_50g_cas_either_side_of_its_limits(tmp_path, side, scale):
+    limit = row("gain_cell_gm_50g_cas")[side]
+    target_ms = limit * scale if side == "max" else limit / scale
+    re_ohm = 1e3 / target_ms - VT / 10e-3
+    figures, output = run_bench(tmp_path, "gain_cell_cas", stand_in_cell(re_ohm=f"{re_ohm:.6f}") + stand_in_generator())
+    assert figures["gm_50g_cas_ms"] == pytest.approx(target_ms, rel=2e-3), output[-2000:]
+    outside = figures["gm_50g_cas_ms"] > limit if side == "max" else figures["gm_50g_cas_ms"] < limit
+    assert outside == (scale > 1)
