@@ -9,6 +9,7 @@ import kit_ngspice
 import pytest
 
 from saulen import bias, design
+from saulen.studies import driver_sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -20,11 +21,8 @@ VT = 0.025                # the stand-in transistors' volts per e-fold
 def run_bench(work, bench, cells):
     """Runs benches/BENCH.sp at typical, 2.5 V and 27 C on the given cells; returns its figures and output."""
     title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
-    models = kit_ngspice.models()
-    header = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
-              f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerCAP.lib cap_typ",
-              f".lib {models}/cornerRES.lib res_typ", ".temp 27", ".param vdd=2.5", ".include cells.spice"]
-    return kit_ngspice.run(work, title + "\n" + "\n".join(header) + "\n" + body, {"cells.spice": cells})
+    header = driver_sim.header(driver_sim.corners()["typical"]) + ".include cells.spice\n"
+    return kit_ngspice.run(work, title + "\n" + header + body, {"cells.spice": cells})
 
 
 def row(name):
