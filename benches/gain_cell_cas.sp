@@ -1,8 +1,11 @@
 gain_cell_cas testbench: one gain cell with CAS from the bias generator's CAS1 tap
 
 * The cell's CAS is fed by the extracted bias generator, as the near-end cell of driver40_core is,
-* so that at high frequency only the cell's own decoupling holds CAS. The other taps carry their
-* cells' base currents as DC sinks. VBB carries the core's load resistor. The cell drives a 20 ohm
+* so that at high frequency only the cell's own decoupling holds CAS. The other taps each carry a
+* resistor that draws the cell's base current at the tap's voltage. With current sinks there, a
+* fresh operating point of the missing_cas_decoupling copy went to NaN at slow_hot_res_high in a
+* CI run at befa17b, and the same netlist converged with resistors, which give each tap a path
+* at every voltage. VBB carries the core's load resistor. The cell drives a 20 ohm
 * load through a bias tee, as on the gain_cell bench. Not here: the core's CAS wiring from the
 * generator to the cell, and the other cells' decoupling, which reaches CAS1 in the core through
 * that wiring and the rsil string.
@@ -14,13 +17,13 @@ VCC VCC 0 {vdd}
 IREF 0 IREF 100u
 XRVBB VBB VSS VSS rppd w=4u l=5.9u m=1 b=0
 VGEN CAS1 CAS 0
-ITAP2 CAS2 0 0
-ITAP3 CAS3 0 0
-ITAP4 CAS4 0 0
-ITAP5 CAS5 0 0
-ITAP6 CAS6 0 0
-ITAP7 CAS7 0 0
-ITAP8 CAS8 0 0
+RTAP2 CAS2 0 1g
+RTAP3 CAS3 0 1g
+RTAP4 CAS4 0 1g
+RTAP5 CAS5 0 1g
+RTAP6 CAS6 0 1g
+RTAP7 CAS7 0 1g
+RTAP8 CAS8 0 1g
 
 * bias tee into the 20 ohm load
 VTEE VCC TEE 0
@@ -41,7 +44,7 @@ ICAS 0 CAS dc 0 ac 0
 * extracted netlist makes every point of a DC sweep about fifty times slower than on the cell
 * alone. Q1's collector current is the DC into OUT plus Q2's base current from CAS. A step
 * assumes 26 mV per e-fold and 28 ohm in the emitter, and is held to 0.1 V. After each operating
-* point the other taps take the cell's base current.
+* point the other taps' resistors are set to draw the cell's base current.
 set base = 1.1
 set found = 0
 repeat 20
@@ -49,13 +52,16 @@ repeat 20
     alter VBASE dc = $base
     op
     let tap_base_a = i(vgen)
-    alter ITAP2 dc = tap_base_a
-    alter ITAP3 dc = tap_base_a
-    alter ITAP4 dc = tap_base_a
-    alter ITAP5 dc = tap_base_a
-    alter ITAP6 dc = tap_base_a
-    alter ITAP7 dc = tap_base_a
-    alter ITAP8 dc = tap_base_a
+    if tap_base_a lt 1n
+      let tap_base_a = 1n
+    end
+    alter RTAP2 = v(cas2) / tap_base_a
+    alter RTAP3 = v(cas3) / tap_base_a
+    alter RTAP4 = v(cas4) / tap_base_a
+    alter RTAP5 = v(cas5) / tap_base_a
+    alter RTAP6 = v(cas6) / tap_base_a
+    alter RTAP7 = v(cas7) / tap_base_a
+    alter RTAP8 = v(cas8) / tap_base_a
     let q1_current = i(vtee) + i(vgen)
     if abs(q1_current - 10m) lt 1u
       set found = 1
