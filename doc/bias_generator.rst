@@ -48,7 +48,7 @@ follow it (see Limits). The string carries no signal from OUT.
 
 **Source impedance at CAS1.** The sink under CAS1 is a current source, so the near-end tap sees the
 whole string (67.9 ohm by hand at typical, ``saulen.bias.cas1_string_ohm``) over the buffer's
-closed-loop output at CASTOP. The gain_cell_cas bench prints both on the extracted block: 77.1 ohm
+closed-loop output at CASTOP. The gain_cell_cas bench prints both on the extracted block: 76.9 ohm
 at CAS1 and 6.3 ohm at CASTOP at typical, and 22 to 23 ohm at CASTOP at both slow-hot corners
 (figures and run in the Gain cell datasheet, section CAS on the bias generator). The schematic
 shows the same, 19.4 ohm at slow_hot_res_high against 6.0 ohm at typical. Operating points printed
