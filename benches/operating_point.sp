@@ -42,7 +42,8 @@ XO4 O4 O5 VSS driver40_out_4
 XO3 O3 O4 VSS driver40_out_3
 XO2 O2 O3 VSS driver40_out_2
 XO1 O1 O2 VSS driver40_out_1
-XO0 T1 O1 VSS driver40_out_0
+XO0 NEAR O1 VSS driver40_out_0
+XLEAD NEAR T1 VSS driver40_lead
 XE1 T2 T1 VSS driver40_ext
 XE2 T3 T2 VSS driver40_ext
 XE3 T4 T3 VSS driver40_ext

@@ -57,7 +57,7 @@ def line_drops(params, sheet_ohm=lines.TYPICAL_SHEET, temp_c=27.0, cell_current_
     """DC drop from OUT to each tap, cell 1 (near end) first, in rated operation.
 
     OUT and VTERM both sit at VCC. Each tap sinks one cell current, and the termination feeds the
-    near end through the near-end half segment.
+    near end through the lead and the near-end half segment.
     """
     line = params["line"]
     cells = line["cells"]
@@ -67,7 +67,9 @@ def line_drops(params, sheet_ohm=lines.TYPICAL_SHEET, temp_c=27.0, cell_current_
     lengths = [line["output_segment_um"] / 2] + [line["output_segment_um"]] * (cells - 1) + \
               [line["output_segment_um"] / 2]
     segment = [scale * length / width for length, width in zip(lengths, widths)]
-    termination = line["finger_ohm"] / line["fingers"] + segment[0]
+    lead = sum(scale * length / width for length, width in zip(line.get("lead_lengths_um", []),
+                                                               line.get("lead_widths_um", [])))
+    termination = line["finger_ohm"] / line["fingers"] + lead + segment[0]
 
     # nodes are the taps; OUT and VTERM are the reference
     matrix = np.zeros((cells, cells))

@@ -135,18 +135,29 @@ def termination(design):
         "finger_length_um": _number(section, "finger_length_um", where, pdk.RPPD_MIN_LENGTH, 200.0),
         "finger_pitch_um": _number(section, "finger_pitch_um", where, 5.0, 200.0),
         "self_biased_ma": _number(section, "self_biased_ma", where, 1.0, 500.0),
+        "finger_peak_ma": _number(section, "finger_peak_ma", where, 0.1, 500.0),
         "vterm_bus_width_um": _number(section, "vterm_bus_width_um", where, pdk.TOPMETAL2_MIN_WIDTH, 50.0),
     }
     _on_grid(params, ("finger_width_um", "finger_length_um"), where)
 
-    # each finger's share of the self-biased current, through its heads and body
+    # largest finger current, through its body and each head's contact row
     share = params["self_biased_ma"] / params["fingers"]
-    needed = math.ceil(share / pdk.CONTACT_MA - 1e-9)
+    peak = params["finger_peak_ma"]
+    if peak < share - 1e-9:
+        raise ParameterError(f"{where}.finger_peak_ma", peak,
+                             f"at least the even share of {share:.2f} mA ({params['self_biased_ma']:g} mA "
+                             f"over {params['fingers']} fingers)")
+    body = pdk.rppd_body_floor_um(peak)
+    if params["finger_width_um"] < body - 1e-9:
+        raise ParameterError(f"{where}.finger_width_um", params["finger_width_um"],
+                             f"at least {body:.3f} um for {peak:.2f} mA at {pdk.RPPD_MA_PER_UM} mA per um")
+    needed = math.ceil(peak / pdk.CONTACT_MA - 1e-9)
     contacts = pdk.rppd_contacts_per_head(params["finger_width_um"])
     if contacts < needed:
         raise ParameterError(f"{where}.finger_width_um", params["finger_width_um"],
-                             f"wide enough for {needed} contacts per head ({share:.2f} mA at "
-                             f"{pdk.CONTACT_MA} mA each); it holds {contacts}")
+                             f"wide enough for {needed} contacts per head ({peak:.2f} mA at "
+                             f"{pdk.CONTACT_MA} mA each), at least {pdk.rppd_head_width_um(needed):.3f} um; "
+                             f"it holds {contacts}")
 
     drawn = pdk.rppd_ohm(params["finger_width_um"], params["finger_length_um"])
     if abs(drawn - params["finger_ohm"]) > 0.01 * params["finger_ohm"]:
@@ -157,6 +168,20 @@ def termination(design):
     if params["vterm_bus_width_um"] < floor - 1e-9:
         raise ParameterError(f"{where}.vterm_bus_width_um", params["vterm_bus_width_um"],
                              f"at least {floor:.3f} um for {params['self_biased_ma']:g} mA")
+
+    # the lead, sections from the output line's near end to T1, carries the whole self-biased current
+    lengths = section.get("lead_lengths_um")
+    if not isinstance(lengths, list) or not 1 <= len(lengths) <= 4:
+        raise ParameterError(f"{where}.lead_lengths_um", lengths, "a list of one to four lengths in um")
+    for index, value in enumerate(lengths):
+        _number({f"lead_lengths_um[{index}]": value}, f"lead_lengths_um[{index}]", where, 1.0, 2000.0)
+    widths = _widths(section, "lead_widths_um", where, len(lengths))
+    for index, width in enumerate(widths):
+        if width < floor - 1e-9:
+            raise ParameterError(f"{where}.lead_widths_um[{index}]", width,
+                                 f"at least {floor:.3f} um for {params['self_biased_ma']:g} mA")
+    params["lead_lengths_um"] = [float(value) for value in lengths]
+    params["lead_widths_um"] = widths
     params["finger_share_ma"] = share
     params["contacts_per_head"] = contacts
     params["drawn_finger_ohm"] = drawn
@@ -216,6 +241,8 @@ def driver(design):
         "fingers": fingers["fingers"],
         "finger_ohm": fingers["finger_ohm"],
         "finger_pitch_um": fingers["finger_pitch_um"],
+        "lead_lengths_um": fingers["lead_lengths_um"],
+        "lead_widths_um": fingers["lead_widths_um"],
     }
 
     current = params["line_cell_current_ma"]

@@ -257,7 +257,18 @@ def segments(params):
         pieces.append((f"driver40_out_{index}", params["output_segment_um"], widths[index]))
     pieces.append((f"driver40_out_{cells}", params["output_segment_um"] / 2, widths[cells]))
     pieces.append(("driver40_ext", params["finger_pitch_um"], params["extension_width_um"]))
+    for index, (length, width) in enumerate(zip(params.get("lead_lengths_um", []), params.get("lead_widths_um", []))):
+        pieces.append((f"driver40_lead_{index + 1}", length, width))
     return pieces
+
+
+def lead(sections):
+    """driver40_lead A B VSS: the lead's sections in series, A at the output line's near end."""
+    nodes = ["a"] + [f"m{index}" for index in range(1, sections)] + ["b"]
+    text = ["* driver40_lead: the lead's sections from the output line's near end to T1", ".subckt driver40_lead a b vss"]
+    text += [f"X{index + 1} {nodes[index]} {nodes[index + 1]} vss driver40_lead_{index + 1}" for index in range(sections)]
+    text.append(".ends driver40_lead")
+    return "\n".join(text) + "\n"
 
 
 def write_driver_lines(params, path, stack=STACK):
@@ -265,6 +276,8 @@ def write_driver_lines(params, path, stack=STACK):
             f"* sheet resistance from .param {SHEET_PARAMETER}; do not edit", models(stack)]
     for name, length, width in segments(params):
         text.append(ladder(name, length, width, stack))
+    if params.get("lead_lengths_um"):
+        text.append(lead(len(params["lead_lengths_um"])))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))

@@ -1,5 +1,6 @@
 """SG13G2 facts that the generators and checks rely on."""
 
+import math
 import os
 from pathlib import Path
 
@@ -26,6 +27,7 @@ RPPD_TC1 = 170e-6
 RPPD_TC2 = 0.4e-6
 RPPD_HEAD_TC1 = -950e-6
 RPPD_SHEET_CORNERS = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_MA_PER_UM = 1.2          # DC through the body, per um of width
 
 # SG13G2 Process Specification, section 2.7, and the kit's rsil model
 RSIL_SHEET_OHM = 7.0
@@ -91,6 +93,21 @@ def rppd_contacts_per_head(width_um):
     """Contacts in one head row of a Magic-drawn rppd (bar 0)."""
     usable = width_um - 2 * CONT_ACTIV_ENCLOSURE + CONT_SPACE
     return max(0, int(usable / (CONT_SIZE + CONT_SPACE) + 1e-9))
+
+
+def rppd_head_width_um(contacts):
+    """Narrowest rppd whose head row holds this many contacts, on the layout grid.
+
+    The kit's deck allows one row only, because Rppd.c wants every head contact exactly 0.20 um
+    from SalBlock. A second row or a head wider than the body fails it.
+    """
+    width = contacts * (CONT_SIZE + CONT_SPACE) - CONT_SPACE + 2 * CONT_ACTIV_ENCLOSURE
+    return math.ceil(width / LAYOUT_GRID_UM - 1e-6) * LAYOUT_GRID_UM
+
+
+def rppd_body_floor_um(current_ma):
+    """Narrowest rppd body for a DC current, on the layout grid."""
+    return math.ceil(current_ma / RPPD_MA_PER_UM / LAYOUT_GRID_UM - 1e-6) * LAYOUT_GRID_UM
 
 
 def topmetal2_floor_um(current_ma):

@@ -55,11 +55,12 @@ def test_cas_drop_refuses_a_starved_multiplier(params):
 
 def test_line_drops_of_two_cells_by_hand(params):
     line = dict(params["line"], cells=2, output_widths_um=[10.0, 10.0, 10.0], output_segment_um=200.0,
-                finger_ohm=300.0, fingers=6)
+                finger_ohm=300.0, fingers=6, lead_lengths_um=[100.0, 300.0], lead_widths_um=[50.0, 6.0])
     two = dict(params, line=line, cell_current_ma=10.0)
     segment = 0.011 * 200.0 / 10.0
     half = segment / 2
-    termination = 50.0 + half
+    lead = 0.011 * (100.0 / 50.0 + 300.0 / 6.0)
+    termination = 50.0 + lead + half
 
     # tap 2 above tap 1; OUT and VTERM at VCC
     g1, g2 = 1 / termination + 1 / segment, 1 / segment + 1 / half

@@ -228,26 +228,46 @@ def finger(values, width):
 
 def test_committed_termination_passes(values):
     params = design.termination(values)
-    # 100 mA over six fingers is 16.7 mA, which needs 56 contacts at 0.3 mA
+    # the largest finger carries 16.7 mA, which needs 56 contacts at 0.3 mA
     assert params["contacts_per_head"] == 56
     assert params["finger_share_ma"] == pytest.approx(100 / 6)
-    assert params["drawn_finger_ohm"] / params["fingers"] == pytest.approx(45.65, abs=0.05)
+    assert params["drawn_finger_ohm"] == pytest.approx(262.5, abs=0.05)
 
 
 @pytest.mark.parametrize("width, ok", [(18.995, False), (19.0, True)])
-def test_finger_contacts_for_the_self_biased_share(values, width, ok):
+def test_finger_contacts_for_the_largest_finger_current(values, width, ok):
     # (19.0 - 2 x 0.07 + 0.18) / 0.34 = 56.0 contacts, and 5 nm less holds 55
     changed = finger(values, width)
     if ok:
         assert design.termination(changed)["contacts_per_head"] == 56
     else:
-        with pytest.raises(design.ParameterError, match="termination.finger_width_um.*56 contacts.*holds 55"):
+        with pytest.raises(design.ParameterError, match="termination.finger_width_um.*56 contacts.*19.000 um.*holds 55"):
             design.termination(changed)
+
+
+def test_head_width_for_a_contact_count():
+    assert pdk.rppd_head_width_um(58) == pytest.approx(19.68)
+    assert pdk.rppd_contacts_per_head(pdk.rppd_head_width_um(56)) == 56
+    assert pdk.rppd_contacts_per_head(pdk.rppd_head_width_um(56) - 0.005) == 55
+
+
+@pytest.mark.parametrize("width, refused", [(13.915, "at least 13.920 um for 16.70 mA"), (13.92, "56 contacts")])
+def test_finger_body_for_the_largest_finger_current(values, width, refused):
+    # 16.7 mA at 1.2 mA per um needs 13.92 um of body, and the head's contacts need more
+    with pytest.raises(design.ParameterError, match=f"termination.finger_width_um.*{refused}"):
+        design.termination(finger(values, width))
+
+
+def test_finger_peak_below_the_even_share(values):
+    values["termination"]["finger_peak_ma"] = 16.6
+    with pytest.raises(design.ParameterError, match="termination.finger_peak_ma.*16.67 mA"):
+        design.termination(values)
 
 
 def test_seven_fingers_need_fewer_contacts(values):
     changed = finger(values, 17.0)
     changed["termination"]["fingers"] = 7
+    changed["termination"]["finger_peak_ma"] = 14.7
     assert design.termination(changed)["contacts_per_head"] >= 49
 
 
@@ -274,14 +294,15 @@ def test_vterm_bus_carries_the_self_biased_current(values, width, ok):
             design.termination(values)
 
 
-@pytest.mark.parametrize("key, value", [("finger_length_um", 19.963), ("finger_width_um", 19.202)])
+@pytest.mark.parametrize("key, value", [("finger_length_um", 18.922), ("finger_width_um", 19.002)])
 def test_finger_sizes_on_the_layout_grid(values, key, value):
     values["termination"][key] = value
     with pytest.raises(design.ParameterError, match=f"termination.{key}.*grid"):
         design.termination(values)
 
 
-@pytest.mark.parametrize("key", ["fingers", "finger_width_um", "self_biased_ma", "vterm_bus_width_um"])
+@pytest.mark.parametrize("key", ["fingers", "finger_width_um", "self_biased_ma", "finger_peak_ma",
+                                 "vterm_bus_width_um"])
 def test_termination_missing_key(values, key):
     del values["termination"][key]
     with pytest.raises(design.ParameterError, match=f"termination.{key}"):
@@ -289,13 +310,13 @@ def test_termination_missing_key(values, key):
 
 
 def test_finger_rings_must_fit_the_pitch(values, tmp_path, monkeypatch):
-    # the finger's ring is 23.16 um wide, and rings must stay 0.5 um apart
+    # the finger's ring is 22.96 um wide, and rings must stay 0.5 um apart
     calls = []
     monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: calls.append(args))
-    values["termination"]["finger_pitch_um"] = 23.65
+    values["termination"]["finger_pitch_um"] = 23.455
     with pytest.raises(design.ParameterError, match="termination.finger_pitch_um"):
         build.script_for("termination", write(tmp_path, values))
-    values["termination"]["finger_pitch_um"] = 23.7
+    values["termination"]["finger_pitch_um"] = 23.46
     build.script_for("termination", write(tmp_path, values))
     assert calls == []
 
@@ -331,3 +352,33 @@ def test_bias_generator_divider_on_grid(values):
     values["bias_generator"]["divider_lengths_um"][3] = 12.383
     with pytest.raises(design.ParameterError, match="layout grid"):
         design.bias_generator(values)
+
+
+# the lead from the output line's near end to T1
+
+@pytest.mark.parametrize("width, ok", [(6.585, False), (6.59, True)])
+def test_lead_carries_the_self_biased_current(values, width, ok):
+    values["termination"]["lead_lengths_um"] = [200.0, 550.0]
+    values["termination"]["lead_widths_um"] = [51.0, width]
+    if ok:
+        assert design.termination(values)["lead_widths_um"] == [51.0, width]
+    else:
+        with pytest.raises(design.ParameterError, match=r"lead_widths_um\[1\].*6.590"):
+            design.termination(values)
+
+
+@pytest.mark.parametrize("lengths, widths, key", [
+    ([200.0, 550.0], [51.0], "lead_widths_um"), ([], [], "lead_lengths_um"),
+    ([200.0, 0.5], [51.0, 6.6], r"lead_lengths_um\[1\]"), ("550", [6.6], "lead_lengths_um"),
+])
+def test_lead_sections_must_pair_up(values, lengths, widths, key):
+    values["termination"]["lead_lengths_um"] = lengths
+    values["termination"]["lead_widths_um"] = widths
+    with pytest.raises(design.ParameterError, match=f"termination.{key}"):
+        design.termination(values)
+
+
+def test_lead_missing(values):
+    del values["termination"]["lead_lengths_um"]
+    with pytest.raises(design.ParameterError, match="termination.lead_lengths_um"):
+        design.termination(values)

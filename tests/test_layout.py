@@ -2,6 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from saulen import build, design, gds, pdk
+from saulen.cells import finger_resistor
 
 
 # per tap for 11.5 mA: 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1, 10 mA per TopVia2
@@ -123,3 +124,18 @@ def test_finger_rppd_carries_extblock_once(termination_layout):
     assert len(resistors) == 1
     assert resistors[0].shapes(block).size() == 1
     assert (kdb.Region(resistors[0].shapes(psd)) - kdb.Region(resistors[0].shapes(block))).is_empty()
+
+
+def test_finger_heads_carry_the_largest_finger_current(built_layout):
+    layout = built_layout("finger_resistor")
+    top = layout.cell("finger_resistor")
+    params = design.termination(design.load())
+    ratings = {"Cont": pdk.CONTACT_MA, "Via1": pdk.VIA_MA, "Via2": pdk.VIA_MA, "Via3": pdk.VIA_MA,
+               "Via4": pdk.VIA_MA, "TopVia1": pdk.TOPVIA1_MA, "TopVia2": pdk.TOPVIA2_MA}
+    for sign in (1, -1):
+        stack = finger_resistor.stack_shapes(params, sign)
+        head = stack["plate"].union(stack["topmetal1"]).union(stack["metal5"]).grow(0.0, 0.5)
+        assert gds.count_cuts(layout, top, "Cont", head) == params["contacts_per_head"]
+        for level, rating in ratings.items():
+            cuts = gds.count_cuts(layout, top, level, head)
+            assert cuts * rating >= params["finger_peak_ma"], f"{cuts} {level} cuts on the {sign:+d} head"

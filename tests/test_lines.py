@@ -238,3 +238,31 @@ def test_line_current_matches_cell_current_limit():
     rows = [row for row in limits.get("spec", []) if row.get("name") == "cell_current"]
     assert len(rows) == 1, "signoff/driver40.limits.toml has no single cell_current row"
     assert tomllib.loads(DESIGN_TEXT)["driver"]["line_cell_current_ma"] == rows[0]["max"]
+
+
+# the lead between the output line's near end and T1
+
+def test_lead_sections_in_series(tmp_path):
+    params = dict(design.driver(design.load()), lead_lengths_um=[100.0, 300.0], lead_widths_um=[50.0, 6.6])
+    path = lines.write_driver_lines(params, tmp_path / "lines.spice")
+    text = path.read_text()
+    assert "driver40_lead_1: 100 um of 50 um" in text and "driver40_lead_2: 300 um of 6.6 um" in text
+    assert ".subckt driver40_lead a b vss\nX1 a m1 vss driver40_lead_1\nX2 m1 b vss driver40_lead_2\n" in text
+
+    # its DC resistance is both sections' squares at the corner's sheet
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    body = ('.param tm2_sheet_ohm=0.0145\n.temp 85\n.include lines.spice\nX1 near 0 0 driver40_lead\n'
+            'I1 0 near dc 1\n.control\nop\necho "resistance $&v(near)"\n.endc\n.end\n')
+    (tmp_path / "deck.cir").write_text("lead\n" + body)
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = re.findall(r"^resistance (\S+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout + result.stderr
+    expected = 0.0145 * (100.0 / 50.0 + 300.0 / 6.6) * (1 + 3.8e-3 * 58)
+    assert float(found[0]) == pytest.approx(expected, rel=5e-3)
+
+
+def test_no_lead_writes_no_lead_subcircuit(tmp_path):
+    params = {key: value for key, value in design.driver(design.load()).items() if not key.startswith("lead_")}
+    text = lines.write_driver_lines(params, tmp_path / "lines.spice").read_text()
+    assert "driver40_lead" not in text

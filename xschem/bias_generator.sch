@@ -290,7 +290,7 @@ N 2100 -240 2100 -210 {lab=CASTOP}
 C {devices/lab_pin.sym} 2100 -240 0 1 {name=l50 sig_type=std_logic lab=CASTOP}
 C {sg13g2_pr/rsil.sym} 2100 -180 0 0 {name=S8
 w=10e-6
-l=9.455e-6
+l=9.45e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 2100 -150 0 1 {name=l51 sig_type=std_logic lab=CAS8}
 N 2100 -150 2100 -130 {lab=CAS8}
 C {sg13g2_pr/rsil.sym} 2100 -100 0 0 {name=S7
 w=10e-6
-l=18.63e-6
+l=18.62e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -312,7 +312,7 @@ C {devices/lab_pin.sym} 2100 -70 0 1 {name=l52 sig_type=std_logic lab=CAS7}
 N 2100 -70 2100 -50 {lab=CAS7}
 C {sg13g2_pr/rsil.sym} 2100 -20 0 0 {name=S6
 w=10e-6
-l=16.825e-6
+l=16.815e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -323,7 +323,7 @@ C {devices/lab_pin.sym} 2100 10 0 1 {name=l53 sig_type=std_logic lab=CAS6}
 N 2100 10 2100 30 {lab=CAS6}
 C {sg13g2_pr/rsil.sym} 2100 60 0 0 {name=S5
 w=10e-6
-l=14.795e-6
+l=14.785e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -334,7 +334,7 @@ C {devices/lab_pin.sym} 2100 90 0 1 {name=l54 sig_type=std_logic lab=CAS5}
 N 2100 90 2100 110 {lab=CAS5}
 C {sg13g2_pr/rsil.sym} 2100 140 0 0 {name=S4
 w=10e-6
-l=12.38e-6
+l=12.365e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 2100 170 0 1 {name=l55 sig_type=std_logic lab=CAS4}
 N 2100 170 2100 190 {lab=CAS4}
 C {sg13g2_pr/rsil.sym} 2100 220 0 0 {name=S3
 w=10e-6
-l=8.48e-6
+l=8.465e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -356,7 +356,7 @@ C {devices/lab_pin.sym} 2100 250 0 1 {name=l56 sig_type=std_logic lab=CAS3}
 N 2100 250 2100 270 {lab=CAS3}
 C {sg13g2_pr/rsil.sym} 2100 300 0 0 {name=S2
 w=10e-6
-l=4.82e-6
+l=4.81e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -367,7 +367,7 @@ C {devices/lab_pin.sym} 2100 330 0 1 {name=l57 sig_type=std_logic lab=CAS2}
 N 2100 330 2100 350 {lab=CAS2}
 C {sg13g2_pr/rsil.sym} 2100 380 0 0 {name=S1
 w=10e-6
-l=1.42e-6
+l=1.405e-6
 model=rsil
 body=VSS
 spiceprefix=X

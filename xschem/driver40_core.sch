@@ -148,14 +148,14 @@ C {sg13g2_pr/cap_cmim.sym} 2060 -200 0 0 {name=CTA
 model=cap_cmim
 w=74e-6
 l=74e-6
-m=5
+m=10
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2060 -230 0 0 {name=l60 sig_type=std_logic lab=VTERM}
 N 2060 -170 2060 -110 {lab=VTM}
 C {devices/lab_pin.sym} 2060 -140 0 0 {name=l61 sig_type=std_logic lab=VTM}
 C {sg13g2_pr/rppd.sym} 2060 -80 0 0 {name=RVT
-w=40e-6
+w=80e-6
 l=0.7e-6
 model=rppd
 body=VSS
@@ -169,7 +169,7 @@ C {sg13g2_pr/cap_cmim.sym} 2060 40 0 0 {name=CTB
 model=cap_cmim
 w=74e-6
 l=74e-6
-m=5
+m=10
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2060 70 0 0 {name=l63 sig_type=std_logic lab=VSS}

@@ -14,8 +14,8 @@ C {devices/iopin.sym} 180 -60 0 1 {name=p1 lab=LINE}
 C {devices/iopin.sym} 180 60 0 1 {name=p2 lab=SUPPLY}
 C {devices/iopin.sym} 180 140 0 1 {name=p3 lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1
-w=19.2e-6
-l=19.965e-6
+w=19.0e-6
+l=18.92e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -9,7 +9,7 @@ Every cell is a Python generator that writes a Magic Tcl script, and Magic write
 | Cell | Contents | Ports | Sign-off |
 |---|---|---|---|
 | `gain_cell` | Q1 and Q2 (npn13G2, Nx = 8), Re of 25.93 ohm as two parallel rppd branches, 3 pF cap_cmim from CAS to VSS, a guard ring around the cell and one around Q1 and Q2 | IN, OUT, CAS, VSS | drc, lvs, pex, the gain_cell bench, the gain_cell_cas bench (CAS fed from the extracted bias generator), the guard-ring check, and the halved_degeneration, missing_cas_decoupling and lost_emitter_finger faults |
-| `finger_resistor` | one rppd finger (19.2 by 19.965 um, 273.9 ohm) with 56 contacts per head and via stacks to TopMetal2, in a ptap ring | LINE, SUPPLY, VSS | drc, lvs, pex |
+| `finger_resistor` | one rppd finger (19.0 by 18.735 um, 260 ohm) with 56 contacts per head and a via stack on each head up to a 7 by 3 um TopMetal2 plate, in a ptap ring | LINE, SUPPLY, VSS | drc, lvs, pex |
 | `termination` | six `finger_resistor` at 25 um pitch, strapped to a TopMetal2 VTERM bus | T1 to T6, VTERM, VSS | drc, lvs, pex, the termination_dc bench and the open_finger fault |
 | `bias_mirror` | sg13_hv_nmos mirror 1:5 (two diode and ten output units of w = 10 um, l = 2 um, one row with end dummies), guard ring | IREF, IOUT, VSS | drc, lvs, pex |
 | `bias_generator` | `bias_mirror`, PMOS mirror, Q1 and Q2 replica with its own Re and follower for VBB, VBE multiplier, CAS amplifier and rsil divider for CAS1 to CAS8, guard rings | IREF, VCC, VBB, CAS1 to CAS8, VSS | drc, lvs, pex, the operating_point and power_up benches, the short_cas_reference fault |
