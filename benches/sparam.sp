@@ -26,15 +26,17 @@ XIN6 IN6 IN7 VSS driver40_in
 XIN7 IN7 IN8 VSS driver40_in
 XIN8 IN8 INEND VSS driver40_in_end
 
-* extension over the fingers, then the output line; VSPLIT and ITERM measure the termination alone
+* extension over the fingers, the lead that compensates their capacitance, then the output line;
+* VSPLIT and ITERM measure the termination with its lead alone
 XE1 T2 T1 VSS driver40_ext
 XE2 T3 T2 VSS driver40_ext
 XE3 T4 T3 VSS driver40_ext
 XE4 T5 T4 VSS driver40_ext
 XE5 T6 T5 VSS driver40_ext
-VSPLIT T1 T1LINE 0
-ITERM 0 T1 dc 0 ac 0
-XO0 T1LINE OUT1 VSS driver40_out_0
+XLEAD NEAR T1 VSS driver40_lead
+VSPLIT NEAR NEARLINE 0
+ITERM 0 NEAR dc 0 ac 0
+XO0 NEARLINE OUT1 VSS driver40_out_0
 XO1 OUT1 OUT2 VSS driver40_out_1
 XO2 OUT2 OUT3 VSS driver40_out_2
 XO3 OUT3 OUT4 VSS driver40_out_3
@@ -49,6 +51,25 @@ LTEE SUPPLY OUT 1m
 CTEE OUT PORT2 1m
 VPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 40
 
+* A plain operating point of the extracted core loses the npn13G2 thermal nodes at the slow-hot
+* corners, and gmin and source stepping fail after it, so the bias levels start from their values
+* at typical, held to VCC where they hang from it.
+.nodeset v(xcore.xb_rm)=1.1452
+.nodeset v(xcore.xb_iout)=1.3725
+.nodeset v(xcore.xb_g)=1.3698
+.nodeset v(xcore.xb_d1)=1.2850
+.nodeset v(xcore.xb_tail)=0.9444
+.nodeset v(xcore.xb_rc)={vdd - 0.3921}
+.nodeset v(xcore.xb_re)=0.2622
+.nodeset v(xcore.xb_mb)={vdd - 0.4968}
+.nodeset v(xcore.xb_rb)=1.1511
+.nodeset v(xcore.xb_me)=1.2155
+.nodeset v(xcore.xb_castop)={vdd - 0.4669}
+.nodeset v(xcore.vbb)=1.2044
+.nodeset v(xcore.cas1)={vdd - 0.5639}
+.nodeset v(xcore.cas4)={vdd - 0.5498}
+.nodeset v(xcore.cas8)={vdd - 0.4984}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -62,12 +83,12 @@ option klu rshunt=1e9
 sp dec 100 100e6 115e9
 wrdata sparam.dat S_1_1 S_2_1 S_1_2 S_2_2
 
-* reflection of the termination network against 40 ohm at the extension's near end, supply
+* reflection of the termination network against 40 ohm at the lead's near end, supply
 * inductance and on-chip VTERM decoupling included
 alter vport1 ac = 0
 alter iterm ac = 1
 ac dec 100 100e6 50e9
-let termination_z = v(t1) / (1 - i(vsplit))
+let termination_z = v(near) / (1 - i(vsplit))
 let termination_gamma = mag((termination_z - 40) / (termination_z + 40))
 meas ac termination_reflection max termination_gamma
 
@@ -75,7 +96,7 @@ meas ac termination_reflection max termination_gamma
 set with_inductance = $curplot
 alter lvterm = 1e-15
 ac dec 100 100e6 50e9
-let ideal_z = v(t1) / (1 - i(vsplit))
+let ideal_z = v(near) / (1 - i(vsplit))
 let ideal_gamma = mag((ideal_z - 40) / (ideal_z + 40))
 let supply_added = abs({$with_inductance}.termination_gamma - ideal_gamma)
 meas ac supply_reflection_added max supply_added

@@ -1,0 +1,40 @@
+* near-ideal line ladders for the sparam bench in tests/test_termination_ac.py
+.subckt driver40_in_end a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_in a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_ext a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_lead a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_0 a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_1 a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_2 a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_3 a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_4 a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_5 a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_6 a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_7 a b vss
+RLINE a b 1m
+.ends
+.subckt driver40_out_8 a b vss
+RLINE a b 1m
+.ends
