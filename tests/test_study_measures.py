@@ -307,7 +307,23 @@ def test_design_must_be_the_committed_optimum(changed, problems):
     assert len(cell_count.mismatches(committed_row(), design_like(**changed))) == problems
 
 
+@pytest.mark.parametrize("changed, problems", [
+    ({"finger_ohm": 268.4}, 0), ({"finger_ohm": 268.4, "re_ohm": 24.52}, 1), ({"re_ohm": 24.52}, 1),
+])
+def test_listed_study_miss_is_left_out(changed, problems):
+    assert len(cell_count.mismatches(committed_row(), design_like(**changed), {"finger_ohm"})) == problems
+
+
+def test_listed_misses_are_read_from_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nsaulen:miss:study_finger_ohm  the fingers were redrawn\n"
+                       "saulen:miss:other  not a study column\ndriver40:spec:thd  open\n")
+    assert cell_count.listed_misses(pending) == {"finger_ohm"}
+    with pytest.raises(cell_count.StudyError, match="missing"):
+        cell_count.listed_misses(tmp_path / "nothing")
+
+
 def test_committed_design_is_the_table_row():
     from saulen import design
     point = cell_count.design_point(design.load())
-    assert cell_count.mismatches(cell_count.read_table()[point.cells], point) == []
+    assert cell_count.mismatches(cell_count.read_table()[point.cells], point, cell_count.listed_misses()) == []

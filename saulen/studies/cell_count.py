@@ -25,6 +25,7 @@ from .driver_sim import Point, SimulationError
 ROOT = driver_sim.ROOT
 WORK = ROOT / "build" / "study" / "cell_count"
 TABLE = ROOT / "doc" / "studies" / "cell_count.csv"
+PENDING = ROOT / "signoff" / "pending"
 PLOT = ROOT / "doc" / "studies" / "cell_count.png"
 
 SEED = 2026
@@ -439,15 +440,20 @@ def compare(committed, simulated):
     return problems
 
 
-def mismatches(committed, point):
-    """Parameters where the design file's driver is not the committed optimum."""
+def mismatches(committed, point, listed=()):
+    """Parameters where the design file's driver is not the committed optimum. A column listed as a
+    miss in signoff/pending (saulen:miss:study_COLUMN) is printed and left out."""
     found = []
     for column, value in [("nx", point.nx), ("re_ohm", point.re_ohm), ("input_segment_um", point.input_segment_um),
                           ("output_segment_um", point.output_segment_um),
                           ("extension_width_um", point.extension_width_um), ("cas_drop_v", point.cas_drop_v),
                           ("finger_ohm", point.finger_ohm)]:
         if abs(float(committed[column]) - value) > 1e-6:
-            found.append(f"{column} is {value:g} in the design file and {committed[column]} in the table")
+            problem = f"{column} is {value:g} in the design file and {committed[column]} in the table"
+            if column in listed:
+                print(f"study point: listed miss saulen:miss:study_{column}: {problem}")
+                continue
+            found.append(problem)
     table = [float(width) for width in committed["output_widths_um"].split()]
     if len(table) != len(point.output_widths_um) or \
             any(abs(a - b) > 1e-6 for a, b in zip(table, point.output_widths_um)):
@@ -470,6 +476,15 @@ def design_point(values):
                  re_width_um=cell["re_width_um"], cas_drop_v=bias["cas_drop_v"])
 
 
+def listed_misses(path=PENDING):
+    """Study columns whose difference from the design file is a listed miss in signoff/pending."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} is missing")
+    prefix = "saulen:miss:study_"
+    return {line.split()[0][len(prefix):] for line in path.read_text().splitlines() if line.startswith(prefix)}
+
+
 def check(table=TABLE, values=None):
     """The CI point: one AC run at typical and one levelled THD run, against the committed row."""
     values = design.load() if values is None else values
@@ -480,9 +495,14 @@ def check(table=TABLE, values=None):
     committed = rows[point.cells]
     if committed["meets"] not in ("yes", "no"):
         raise StudyError(f"{table}: N = {point.cells} has no optimum ({committed['meets']})")
-    different = mismatches(committed, point)
+    listed = listed_misses()
+    different = mismatches(committed, point, listed)
     if different:
         return different
+
+    # a listed input is simulated as the study had it, so that the check still repeats the study
+    if "finger_ohm" in listed:
+        point = replace(point, finger_ohm=float(committed["finger_ohm"]))
     corners = driver_sim.corners()
     ac = driver_sim.run(point, corners["typical"], "ac", WORK / "check" / "ac")
     worst = worse_corner(committed)

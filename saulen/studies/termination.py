@@ -1,4 +1,4 @@
-"""Termination study: our resistor and metal parts, their ladder solve, and the paper's 45.9 ohm check.
+"""Termination study: our resistor and metal parts with the lead, their ladder solve, and the paper's 45.9 ohm check.
 
 Run by make termination-study, after make layouts and a signoff run that measured termination_dc.
 """
@@ -54,12 +54,14 @@ def stack_cuts(params, ring_width, path=FINGER_GDS):
 
     # the generator's heads hold the contacts and the first vias, half at each end
     head = {name: gds.count_cuts(layout, resistors[0], name) for name in ("Cont", "Via1")}
-    shapes = finger_resistor.geometry(params, ring_width)
     found = {}
-    for side in ("LINE", "SUPPLY"):
+    for side, sign in (("LINE", 1), ("SUPPLY", -1)):
+        region = None
+        for rect in finger_resistor.stack_shapes(params, sign).values():
+            region = rect if region is None else region.union(rect)
         counts = {name: head[name] // 2 for name in head}
         for name in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
-            counts[name] = gds.count_cuts(layout, top, name, shapes[side])
+            counts[name] = gds.count_cuts(layout, top, name, region)
         found[side] = counts
     return found
 
@@ -106,13 +108,16 @@ def parts(params, extension_width_um, cuts, corner):
     line = tm2_ohm(pitch, extension_width_um, tm2_sheet, temp)
     bus = tm2_ohm(pitch, params["vterm_bus_width_um"], tm2_sheet, temp)
 
+    lead = sum(tm2_ohm(length, width, tm2_sheet, temp)
+               for length, width in zip(params["lead_lengths_um"], params["lead_widths_um"]))
+
     fingers = [resistor + metal] * count
     port = termination.port_finger(count)
-    solved = ladder.resistance(fingers, [line] * (count - 1), [bus] * (count - 1), port)
+    solved = lead + ladder.resistance(fingers, [line] * (count - 1), [bus] * (count - 1), port)
     resistors_only = resistor / count
-    series = resistors_only + metal / count + line * (count - 1) + bus * max(port, count - 1 - port)
+    series = resistors_only + metal / count + line * (count - 1) + bus * max(port, count - 1 - port) + lead
     return {"resistor_ohm": resistors_only, "stack_ohm": metal, "line_segment_ohm": line,
-            "bus_segment_ohm": bus, "ladder_ohm": solved, "metal_ohm": solved - resistors_only,
+            "bus_segment_ohm": bus, "lead_ohm": lead, "ladder_ohm": solved, "metal_ohm": solved - resistors_only,
             "series_sum_ohm": series}
 
 
@@ -167,7 +172,7 @@ def study(values, corners, figures, gds=FINGER_GDS):
 
 
 COLUMNS = ["corner", "resistor_ohm", "metal_ohm", "ladder_ohm", "series_sum_ohm", "simulated_ohm",
-           "difference_pct", "stack_ohm", "line_segment_ohm", "bus_segment_ohm"]
+           "difference_pct", "stack_ohm", "line_segment_ohm", "bus_segment_ohm", "lead_ohm"]
 
 
 def write_table(rows, path=TABLE):
