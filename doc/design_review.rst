@@ -21,7 +21,8 @@ the Nx of the design file, and the
 gain_cell bench prints the cell's transconductance at 1 and 50 GHz, the quiescent VCE of Q1 and
 Q2 with ideal bias, the input and output capacitance and the emitter balance of Q1 against Q2 at
 all five corners. The gain_cell_cas bench feeds the cell's CAS from the extracted bias generator,
-so that its rows see the cell's CAS decoupling.
+so that its rows see the cell's CAS decoupling. The termination_ac bench measures the
+termination's reflection with its lead and VTERM decoupling in driver40_core.
 
 .. list-table::
    :header-rows: 1
@@ -429,3 +430,55 @@ termination carries 162 mA, well above the 100 mA that its fingers are sized for
 The rule is that in self-biased operation the load must be DC-blocked or returned to 2.5 V. The
 ports table in the driver40 design notes says so, the datasheet must say so when it is written,
 and every self-biased bench uses such a load.
+
+Review of the termination (issue 17)
+------------------------------------
+
+A later review of the termination and of the cell-count study's plan, made after the first
+extraction of driver40_core, raised five findings, numbered 11 to 15 after the first review's
+ten. Findings 12 and 15 concern the cell-count study on extracted cells and wait for it. The
+other three concern the termination and are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Above a few GHz the supply connection's 0.3 nH is open, so the fingers return through the
+       VTERM decoupling's 6.3 ohm damping resistor, and the termination is about 52 ohm there.
+     - high
+     - A return without the damping in series was tried in scratch runs on the extracted core with
+       a two-section lead: a second pair of cmim levels with no resistor beside the damped pair
+       raised the termination's largest reflection from 0.231 to 0.243 over three corners,
+       because it sharpens the supply resonance. Twice the damped decoupling with half the
+       resistance (41 pF, 3.15 ohm) lowered it to 0.196 and was kept.
+     - The termination_ac bench and its termination_reflection row (0.32 to 0.37 with the kept
+       lead, open) and the vterm_decoupling row (0.072 to 0.078, at most 0.1), both in
+       ``signoff run signoff/driver40.toml`` on top of commit d375150. The return's trials are in
+       the Termination datasheet.
+   * - 13
+     - The capacitance budget came from a sweep at 45.9 ohm, but the termination is about
+       50.3 to 51.1 ohm at the res-wcs corners, where even no capacitance sags S21.
+     - medium
+     - The termination_ac bench measures the termination with its lead and decoupling in
+       driver40_core at every corner against 40 ohm, and the fingers were lowered to 262.5 ohm so
+       that the termination with its lead is 40.8 to 51.4 ohm. Scratch runs at typical with an
+       ideal resistor put 51 ohm at 34.7 GHz and 7.3 ps of ripple, so the budget cannot be met at
+       the res-wcs corners by the termination alone.
+     - termination_resistance (40.8 to 51.4 ohm) and termination_reflection at every corner in the
+       same run. The bandwidth row is met at typical and at both fast-cold corners (53.8, 56.2 and
+       past 114.8 GHz) and open at the slow-hot corners. The ripple row is open at every corner.
+   * - 14
+     - rhigh spans a ratio of 2.03 over the corners, where the 40 to 52 ohm window allows 1.30.
+     - medium
+     - rhigh is not used. The finger's shape was the remaining lever, and narrow bodies under
+       wider or two-row heads fail rule Rppd.c of the SG13G2 Layout Rules (84 and 28 errors on
+       scratch builds), so the heads set the width at 19.0 um for 56 contacts. The head stacks and
+       plates were made compact instead, which took each tap's direct capacitance from 13.9 to
+       7.5 fF.
+     - termination_resistance at every corner in the same run, and the finger's drc, lvs and pex.

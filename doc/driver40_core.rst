@@ -36,8 +36,8 @@ Circuit
      - rppd 60 x 0.5 um (3.3 ohm), three cmim of 74 um (24.6 pF)
      - VBB to VSS, in series
    * - CTA, RVT, CTB
-     - five cmim of 74 um, rppd 40 x 0.7 um (6.3 ohm), five cmim of 74 um
-     - VTERM to VSS, in series (20.5 pF)
+     - ten cmim of 74 um, rppd 80 x 0.7 um (3.15 ohm), ten cmim of 74 um
+     - VTERM to VSS, in series (41 pF)
    * - RBA, RBB
      - rppd 0.5 x 19.5 um, 10.2 kohm each
      - across CTA and across CTB
@@ -49,14 +49,15 @@ another 2.9 mA from VBB, QF has Nx = 2 for its 3.4 mA (1.7 mA per emitter), and 
 holds VBB above a few hundred MHz.
 
 **VTERM.** The fingers return to VTERM, and the supply's 0.3 nH would sit in series with them.
-The decoupling from VTERM to VSS is two levels of five cmim in series, so each level holds half
+The decoupling from VTERM to VSS is two levels of ten cmim in series, so each level holds half
 of the self-biased VTERM (3.6 V at 7.1 V). The SG13G2 Process Specification (section 2.12) gives
 no operating voltage for the MIM, only a breakdown of at least 15 V, so one level would have run
 at half of that breakdown. RVT between the levels damps the capacitors' resonance with the supply
-inductance near 2 GHz. In scratch runs of the schematic, 6 ohm left less group-delay ripple in
-S21 than the 3 ohm of the design review's rule, at a few hundredths more reflection. RBA and RBB
-give the middle nodes a DC path, which the operating point needs, and hold each level at half of
-VTERM. The sparam bench holds the decoupling to a row of our own, vterm_decoupling: the 0.3 nH
+inductance near 1.5 GHz. Above a few GHz, where the 0.3 nH is open, RVT sits in series with every
+finger, so the decoupling was doubled and RVT halved to 3.15 ohm, which keeps the resonance as
+well damped and takes about 3 ohm off the termination there (see the Termination datasheet). RBA
+and RBB give the middle nodes a DC path, which the operating point needs, and hold each level at
+half of VTERM. The sparam bench holds the decoupling to a row of our own, vterm_decoupling: the 0.3 nH
 may raise the termination's reflection by at most 0.1 anywhere from 0.1 to 50 GHz, where without
 the decoupling it raised it by 0.67.
 
@@ -65,7 +66,7 @@ Layout
 
 .. image:: views/driver40_core.png
 
-The core is 2759 by 433 um (1.195 mm2 in the lvs figure of the run at e1d4d94). From the bottom up:
+The core is 3153 by 433 um (1.366 mm2 in the lvs figure of the run on top of commit d375150). From the bottom up:
 
 - The CAS tracks, eight Metal3 wires at 6 um pitch. Each rises on Metal4 into its cell's CAS
   stack, and at the far end on Metal4 to its pad of the bias generator.
@@ -128,21 +129,31 @@ Ports
 Sign-off
 --------
 
-``signoff run signoff/driver40.toml`` at commit e1d4d94 passes drc, lvs (every device and size,
-with the gain cells, the termination and the bias generator as our own subcircuits) and pex of the
-core, and ``make check-guard-rings`` finds every npn13G2 and MOS device of it in its ring. The
-small-signal figures of the sparam bench are in the driver40 design notes, Small-signal
-performance. The same run gives 0.066 to 0.067 for the vterm_decoupling row (at most 0.1).
+``signoff run signoff/driver40.toml`` on top of commit d375150 passes drc, lvs (every device and
+size, with the gain cells, the termination and the bias generator as our own subcircuits) and pex
+of the core, and ``make check-guard-rings`` finds every npn13G2 and MOS device of it in its ring.
+The small-signal figures of the sparam bench are in the driver40 design notes, Small-signal
+performance. The same run gives 0.072 to 0.078 for the vterm_decoupling row (at most 0.1), and the
+termination_ac bench, which places the core with its cells unpowered, gives the termination's
+figures in the Termination datasheet.
+
+The sparam bench sets its operating point from a nodeset of the bias generator's levels at
+typical. Without it the extracted core's operating point failed at both slow-hot corners in an
+earlier ``signoff run`` of this issue's tree (Newton, gmin and source stepping, then the transient
+operating point). In scratch copies of those decks the nodeset made them converge, and in the run
+above every corner converged with it.
 
 Open points
 -----------
 
 - The bandwidth, input_match, group_delay_ripple and stability rows are not met after extraction
   (see the driver40 design notes). They stay in ``signoff/pending`` with their figures.
-- The termination's reflection is 0.77 to 0.79 at 50 GHz because of the fingers' capacitance
-  (``saulen:miss:termination_capacitance``).
+- The termination's reflection is 0.32 to 0.37 up to 20 GHz and 0.84 to 0.87 at 50 GHz because
+  of the fingers' capacitance (the termination_reflection row and
+  ``saulen:miss:termination_capacitance``).
 - The core is more than twice the area goal of driver40 (0.5 mm2), mostly for the VTERM
-  decoupling and the output lane, which driver40 still has to fill with the output line.
+  decoupling (doubled in issue 17) and the output lane, which driver40 still has to fill with the
+  output line.
 - The CAS tracks run under the input lane, and cell 1 sits 116 ohm of track from the bias
   generator (extracted). They carry only base currents, about 20 uA a cell, and each CAS is held
   at RF by its cell's own 3 pF.
