@@ -46,7 +46,7 @@ def test_least_margin_picks_the_weakest_level(changes, level):
 def test_built_finger_stacks_carry_the_self_biased_share(built, values):
     # finding 6: each head's contacts and vias hold one finger's share of 100 mA
     params = design.termination(values)
-    cuts = termination.stack_cuts(params, design.guard_ring(values)["width_um"], built)
+    cuts = termination.stack_cuts(params, built)
     for side in ("LINE", "SUPPLY"):
         margin, level = termination.least_margin(cuts[side], params["finger_share_ma"])
         assert margin >= 1.0, f"{side} {level}"
@@ -56,11 +56,11 @@ def test_built_finger_stacks_carry_the_self_biased_share(built, values):
 def test_stack_cuts_refuse_missing_and_garbled_gds(tmp_path, values):
     params = design.termination(values)
     with pytest.raises(termination.StudyError, match="missing"):
-        termination.stack_cuts(params, 1.0, tmp_path / "absent.gds")
+        termination.stack_cuts(params, tmp_path / "absent.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a stream file")
     with pytest.raises(termination.StudyError):
-        termination.stack_cuts(params, 1.0, garbled)
+        termination.stack_cuts(params, garbled)
 
 
 # parts

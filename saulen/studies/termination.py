@@ -37,7 +37,7 @@ class StudyError(RuntimeError):
 
 # cuts of the built finger
 
-def stack_cuts(params, ring_width, path=FINGER_GDS):
+def stack_cuts(params, path=FINGER_GDS):
     """Cuts in series between each head and its TopMetal2 plate: {"LINE": {...}, "SUPPLY": {...}}."""
     path = Path(path)
     if not path.is_file():
@@ -158,9 +158,8 @@ def simulated(path=VALUES, row=ROW):
 
 def study(values, corners, figures, gds=FINGER_GDS):
     params = design.termination(values)
-    ring = design.guard_ring(values)
     extension = design.driver(values)["extension_width_um"]
-    cuts = stack_cuts(params, ring["width_um"], gds)
+    cuts = stack_cuts(params, gds)
     rows = []
     for name, corner in corners.items():
         if name not in figures:
