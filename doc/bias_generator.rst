@@ -128,10 +128,12 @@ Bias equations
 - each tap's offset from the rsil values and the divider current, with the Q2 base currents of
   the taps below it;
 - the line's DC drop at each tap, from a nodal solution of the output line with the termination
-  feeding the near end.
+  and its lead feeding the near end.
 
 The same module sized the divider: ``bias.divider_lengths`` returns the rsil lengths whose
-offsets equal the line's drops, and a test holds the committed lengths to it.
+offsets equal the line's drops, and a test holds the committed lengths to it within 6 nm. The
+lead and the new fingers of issue 17 moved the sized lengths by 10 nm or less, and the committed
+lengths are within 5 nm of them.
 ``tests/test_bias.py`` compares the equations with a DC simulation of the schematic at typical
 and at both res corners (VBB and the drop within 10 mV, every offset within 5 %).
 
