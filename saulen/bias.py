@@ -67,8 +67,7 @@ def line_drops(params, sheet_ohm=lines.TYPICAL_SHEET, temp_c=27.0, cell_current_
     lengths = [line["output_segment_um"] / 2] + [line["output_segment_um"]] * (cells - 1) + \
               [line["output_segment_um"] / 2]
     segment = [scale * length / width for length, width in zip(lengths, widths)]
-    lead = sum(scale * length / width for length, width in zip(line.get("lead_lengths_um", []),
-                                                               line.get("lead_widths_um", [])))
+    lead = sum(scale * length / width for length, width in zip(line["lead_lengths_um"], line["lead_widths_um"]))
     termination = line["finger_ohm"] / line["fingers"] + lead + segment[0]
 
     # nodes are the taps; OUT and VTERM are the reference
