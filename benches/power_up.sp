@@ -1,6 +1,6 @@
 power_up testbench: VCC and IREF ramped from zero in either order, bias generator and one gain cell
 
-* the operating_point circuit, powered up twice
+* the bias_point circuit, powered up twice
 
 * emitters of one npn13G2 of the gain cell, gain_cell.nx of the design file
 .param cell_nx = 8

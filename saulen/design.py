@@ -322,6 +322,7 @@ def bias_generator(design):
         "follower_nx": _number(section, "follower_nx", where, *pdk.NPN_NX_RANGE, integer=True),
         "replica_re_width_um": _number(section, "replica_re_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
         "replica_re_length_um": _number(section, "replica_re_length_um", where, pdk.RPPD_MIN_LENGTH, 50.0),
+        "replica_wiring_ohm": _number(section, "replica_wiring_ohm", where, 0.0, 10.0),
         "base_resistor_width_um": _number(section, "base_resistor_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
         "base_resistor_length_um": _number(section, "base_resistor_length_um", where, pdk.RPPD_MIN_LENGTH, 200.0),
         "reference_top_width_um": _number(section, "reference_top_width_um", where, pdk.RPPD_MIN_WIDTH, 50.0),
@@ -373,10 +374,11 @@ def bias_generator(design):
                              f"(it gives {params['replica_current_ma']:.3f} mA)")
     params["unit_current_ma"] = mirror["unit_current_ua"] * 1e-3
 
-    # the replica's Re is the cell's times Nx, and its heads carry the replica current
+    # the replica's Re is the cell's, with the emitter wiring that the replica lacks, times Nx, and its
+    # heads carry the replica current
     drawn = pdk.rppd_ohm(params["replica_re_width_um"], params["replica_re_length_um"])
     cell_drawn = pdk.rppd_ohm(cell["re_width_um"], cell["re_length_um"]) / cell["re_branches"]
-    wanted = cell_drawn * cell["nx"] / params["replica_nx"]
+    wanted = (cell_drawn + params["replica_wiring_ohm"]) * cell["nx"] / params["replica_nx"]
     if abs(drawn - wanted) > 0.01 * wanted:
         raise ParameterError(f"{where}.replica_re_length_um", params["replica_re_length_um"],
                              f"a length that gives {wanted:.1f} ohm at {params['replica_re_width_um']} um "

@@ -30,7 +30,7 @@ def test_vbe_refuses_no_current():
 
 
 def test_vbb_by_hand(params):
-    emitter = pdk.rppd_ohm(1.7, 1.09)
+    emitter = pdk.rppd_ohm(1.7, 1.17)
     base = pdk.rppd_ohm(0.5, 6.0)
     expected = bias.vbe(1.25) + 1.25e-3 * emitter + 1.25e-3 / bias.NPN_BETA * base
     assert bias.vbb(params) == pytest.approx(expected)

@@ -325,13 +325,20 @@ def test_finger_rings_must_fit_the_pitch(values, tmp_path, monkeypatch):
 
 def test_bias_generator_replica_heads_carry_its_current(values):
     section = values["bias_generator"]
-    section.update(replica_re_width_um=1.65, replica_re_length_um=1.05)
+    section.update(replica_re_width_um=1.65, replica_re_length_um=1.13)
     with pytest.raises(design.ParameterError, match="contacts per head"):
         design.bias_generator(values)
 
 
 def test_bias_generator_replica_re_tracks_the_cell(values):
-    values["bias_generator"]["replica_re_length_um"] = 1.11
+    # 1.09 um is the cell's Re alone, without the emitter wiring that the replica copies
+    values["bias_generator"]["replica_re_length_um"] = 1.09
+    with pytest.raises(design.ParameterError, match="replica_re_length_um"):
+        design.bias_generator(values)
+
+
+def test_bias_generator_replica_copies_the_wiring(values):
+    values["bias_generator"]["replica_wiring_ohm"] = 0.0
     with pytest.raises(design.ParameterError, match="replica_re_length_um"):
         design.bias_generator(values)
 

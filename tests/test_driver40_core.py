@@ -166,7 +166,7 @@ def test_taps_sit_at_the_lines_pitches(core_gds, values):
 def test_benches_load_vbb_as_the_core_does(values):
     params = design.driver40_core(values)
     wanted = f"w={params['vbb_load_width_um']:g}u l={params['vbb_load_length_um']:g}u"
-    for bench in ("operating_point", "power_up"):
+    for bench in ("bias_point", "power_up"):
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         found = re.findall(r"^XRLOAD VBB VSS VSS rppd (w=\S+ l=\S+)", text, re.M)
         assert found == [wanted], bench

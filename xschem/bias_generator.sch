@@ -73,7 +73,7 @@ N 720 -170 720 -110 {lab=RM}
 C {devices/lab_pin.sym} 720 -140 0 1 {name=l12 sig_type=std_logic lab=RM}
 C {sg13g2_pr/rppd.sym} 720 10 0 0 {name=RR
 w=1.7e-6
-l=1.09e-6
+l=1.17e-6
 model=rppd
 body=VSS
 spiceprefix=X

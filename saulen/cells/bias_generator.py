@@ -6,15 +6,17 @@ from .. import design, devices, gds, mos
 from ..tcl import Rect, Script, snap
 from . import bias_mirror, guard_ring
 
-# Sense wires: the CAS amplifier's inputs and the reference's supply meet their nets at one point each
-# (the string's top, the VCC pad), so no load current flows along them.
+# Sense wires: the CAS amplifier's inputs, the reference's supply and the replica's base resistor meet
+# their nets at one point each (the string's top, the VCC pad, the VBB pad), so no load current flows
+# along them.
 CASTOP_SENSE = "CASTOP_SENSE"
 VCC_SENSE = "VCC_SENSE"
+VBB_SENSE = "VBB_SENSE"
 
 # trunks, left to right; VCC first, so its plates can run on Metal4 up to its trunk
-TRUNK_ORDER = ("VCC", VCC_SENSE, "IOUT", "TAIL", "IREF", "D1", "G", "ME", "MB", "RB", "RC", "VBB", "CAS1",
-               CASTOP_SENSE, "CASTOP")
-TRUNK_WIDTH = {"VCC": 5.0}
+TRUNK_ORDER = ("VCC", VCC_SENSE, "IOUT", "TAIL", "IREF", "D1", "G", "ME", "MB", "RB", "RC", "VBB", VBB_SENSE,
+               "CAS1", CASTOP_SENSE, "CASTOP")
+TRUNK_WIDTH = {"VCC": 5.0, "VBB": 5.0}
 TRUNK_DEFAULT_WIDTH = 2.0
 TRUNK_SPACE = 1.0
 CHANNEL_GAP = 1.5
@@ -41,11 +43,14 @@ NPNS = (                   # instance, collector, base, emitter
 )
 REPLICAS = ("Q1R", "Q2R")
 NPN_TRACKS = ("RM", "RC", "VCC", "RB", CASTOP_SENSE, "VBB", "MB", "ME")
+# The follower's 3.4 mA runs from QF to the VBB pad inside the replica's loop, and every ohm there
+# lifts RC and takes headroom from the replica's PMOS source at the slow-hot corners.
+NPN_TRACK_WIDTH = {"VBB": 3.0}
 REPLICA_GAP = 1.1          # Q1R's pSD to its emitter resistor's, as in the gain cell
 VIA_CLEAR = 0.6            # our Via1 this far past the body's end, clear of the head's own cuts
 # RA and RBB both drop to one MB track, so the reference current turns there and not through the MB trunk
 RESISTORS = (              # instance, size keys, bottom net, top net
-    ("RB", "base_resistor", "RB", "VBB"),
+    ("RB", "base_resistor", "RB", VBB_SENSE),
     ("RA", "reference_top", "MB", VCC_SENSE),
     ("RBB", "reference_bottom", "MB", "ME"),
 )
@@ -225,8 +230,11 @@ def npn_band(npns, params, ring_width):
     top = max(geometry["extent"].y1 for _, geometry in npns.values()) + NPN_RING_MARGIN
     rung = bottom - RUNG_GAP
     below_rung = rung - ring_width
-    tracks = {net: index for index, net in enumerate(NPN_TRACKS)}
-    lowest = below_rung - TRACK_GAP - len(NPN_TRACKS) * (TRACK + TRACK_SPACE) + TRACK_SPACE
+    tracks, depth = {}, 0.0
+    for net in NPN_TRACKS:
+        tracks[net] = depth
+        depth += NPN_TRACK_WIDTH.get(net, TRACK) + TRACK_SPACE
+    lowest = below_rung - TRACK_GAP - depth + TRACK_SPACE
     width = cursor - NPN_GAP + NPN_EDGE
     height = top - (lowest - TRACK_GAP)
 
@@ -237,8 +245,8 @@ def npn_band(npns, params, ring_width):
         guard_ring.draw(script, opening, ring_width)
 
         def track_y(net):
-            high = origin_y + below_rung - TRACK_GAP - tracks[net] * (TRACK + TRACK_SPACE)
-            return high - TRACK, high
+            high = origin_y + below_rung - TRACK_GAP - tracks[net]
+            return high - NPN_TRACK_WIDTH.get(net, TRACK), high
 
         drops = {net: [] for net in NPN_TRACKS}
         bodies = []
@@ -578,6 +586,17 @@ def build(params, ring, mirror_gds, folder):
     # divider, its pads on the right edge, VBB lowest
     column_x = trunks[TRUNK_ORDER[-1]][1] + COLUMN_GAP
     pads, ends = divider(script, wiring, params, column_x, ladder.y0)
+
+    # The replica's base resistor senses VBB under its pad and meets it on TopMetal2 only, so the
+    # follower's current through the VBB trunk, and in driver40_core the load's, stays out of it.
+    pad = pads["VBB"]
+    middle = (pad.x0 + pad.x1) / 2
+    top = pad.y0 - SPACE["metal6"]
+    foot = Rect(snap(middle - SENSE_FOOT / 2), snap(top - SENSE_FOOT), snap(middle + SENSE_FOOT / 2), snap(top))
+    wiring.stack(VBB_SENSE, foot, 5, bottom=4)
+    script.paint("via6", foot.grow(-0.8))
+    wiring.paint("VBB", "metal7", Rect(pad.x0, foot.y0, pad.x1, pad.y1))
+    ends[VBB_SENSE] = foot
     for net, rect in ends.items():
         trunk = trunks[net]
         middle = snap((rect.y0 + rect.y1) / 2)
@@ -618,6 +637,7 @@ def build(params, ring, mirror_gds, folder):
                           castop=ends["CASTOP"], sense=ends[CASTOP_SENSE], clearance=farthest)
     script.regions["pads"].update(bottom_pads)
     script.regions["vcc_sense_foot"] = foot
+    script.regions["vbb_sense_foot"] = ends[VBB_SENSE]
 
     # ports
     script.label("IREF", "metal7", bottom_pads["IREF"].grow(-1.0), port=1, direction="input")

@@ -3,6 +3,7 @@
 import math
 
 from .. import design, devices, gds
+from . import bias_generator
 from ..tcl import Rect, Script, snap
 
 # rows, from the input lane up (um; cell origins at y = 0)
@@ -18,13 +19,20 @@ PLANE_MARGIN = 20.0
 JUNCTION = 4.0            # side of a Metal3 to Metal4 junction; Magic cuts no via into a smaller one
 BRIDGE_X = (35.0, 55.0)   # Metal1 from the cell's ring to both planes
 GENERATOR_GAP = 110.0     # INEND to the bias generator's pads
-GENERATOR_Y = -154.0      # bias generator origin, so that its top stays under the output plane
+GENERATOR_Y = -157.0      # bias generator origin, so that its top stays under the output plane
 RISER_PITCH = 7.0         # CAS risers beside the bias generator
 TERMINATION_Y = 24.2      # termination origin, its ring top level with the cells'
 
 PLANE_STRIP = 28.0        # Metal1 wider than 30 um needs slits, so the planes are strips along the lines
 PLANE_SLIT = 2.0
 GROUND_BUS = 58.0         # Metal1 and TopMetal1 beyond the output lane; the cells' 80 mA return along it
+
+# VBB parts, from the input line down
+DAMPING_DROP = 90.0       # input line to the VBB damping resistor's centre
+LOAD_OFFSET = 15.0        # VBB trunk to the load resistor, which sits under the generator's VBB pad
+LOAD_DROP = 20.0          # generator's VBB pad to the load resistor's centre
+FEED = 3.0                # Metal5 from the pad to the load
+RETURN = 6.0              # extra width of the load's Metal1 return
 
 # decoupling banks
 CAP_PITCH_GAP = 6.0
@@ -168,38 +176,28 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
 
     script.place("bias_generator", "XB", generator_x, GENERATOR_Y, orient="h")
 
-    # VBB trunk on Metal2 beside the resistors
+    # VBB trunk on Metal2 beside the resistors, from the top of the generator's pad
     trunk_x = snap(rin_top.x1 + 10.0)
-    vbb_pad = placed(generator["VBB"][1])
+    vbb_port = placed(generator["VBB"][1])
+    vbb_pad = Rect(vbb_port.x0, vbb_port.y1 - bias_generator.PAD, vbb_port.x1, vbb_port.y1)
     vbb_stack = Rect(trunk_x, vbb_pad.y0, trunk_x + 10.0, vbb_pad.y1)
     script.paint("metal7", Rect(vbb_stack.x0, vbb_pad.y0, vbb_pad.x1, vbb_pad.y1))
     script.stack(vbb_stack, 6, bottom=1)
     script.paint("metal2", Rect(rin_bottom.x0, INPUT_LINE_Y - 9.0, rin_bottom.x1, rin_bottom.y1))
     script.paint("metal2", Rect(rin_bottom.x0, INPUT_LINE_Y - 9.0, trunk_x + 10.0, INPUT_LINE_Y - 5.0))
 
-    # VBB load to VSS
-    load_x = snap(trunk_x + 20.0)
-    load_y = snap(INPUT_LINE_Y - 30.0)
-    load_top, load_bottom = _resistor(script, "RLOAD", load_x, load_y, params["vbb_load_width_um"],
-                                      params["vbb_load_length_um"])
-    script.paint("metal2", Rect(load_top.x0, load_top.y0, load_top.x1, load_top.y1 + 5.0))
-    script.paint("metal2", Rect(trunk_x, load_top.y1 + 1.0, load_top.x1, load_top.y1 + 5.0))
-
-    # input plane, with a Metal1 return from the load and the VBB bank
+    # input plane, with a Metal1 return from the VBB bank
     lane = params["input_lane_um"]
     plane_in = Rect(origins[0] + in_tap.x0 - pitch / 2 - PLANE_MARGIN, outline.y0 + 0.4 - lane,
                     inend.x1 + 4.0, outline.y0 + 0.4)
     joints = [(x + BRIDGE_X[0], x + BRIDGE_X[1]) for x in origins]
     _plane(script, plane_in, joints)
-    script.paint("metal1", Rect(load_bottom.x0, load_y - 20.0, load_bottom.x1, load_bottom.y1))
-    script.paint("metal1", Rect(plane_in.x1 - 8.0, load_y - 20.0, load_bottom.x1, load_y - 16.0))
-    script.paint("metal1", Rect(plane_in.x1 - 8.0, load_y - 20.0, plane_in.x1, plane_in.y0 + 1.0))
 
     # VBB decoupling: damping resistor, then a row of caps to VSS
     side = params["vbb_cap_side_um"]
     count = params["vbb_caps"]
     width = count * side + (count - 1) * CAP_PITCH_GAP
-    damping_y = snap(load_y - 60.0)
+    damping_y = snap(INPUT_LINE_Y - DAMPING_DROP)
     damping_x = snap(trunk_x - params["vbb_damping_width_um"] / 2 - 12.0)
     damp_top, damp_bottom = _resistor(script, "RVB", damping_x, damping_y, params["vbb_damping_width_um"],
                                       params["vbb_damping_length_um"])
@@ -215,6 +213,21 @@ def build(params, cell_gds, termination_gds, generator_gds, folder):
     script.stack(Rect(bottom_bar.x0 + 0.6, bottom_bar.y0, bottom_bar.x1 - 0.6, bottom_bar.y1 - 1.0), 4)
     spine = Rect(bottom_bar.x0 + 0.6, bottom_bar.y0, bottom_bar.x0 + 10.6, plane_in.y0 + 1.0)
     script.paint("metal1", spine)
+
+    # The VBB load hangs from the pad's Metal5, below the TopMetal2 that the replica senses and RIN's
+    # trunk leaves from, so that its 2.9 mA flows in neither. It returns to VSS at the bank's bottom bar.
+    load_x = snap(trunk_x + LOAD_OFFSET)
+    load_y = snap(vbb_pad.y0 - LOAD_DROP)
+    load_top, load_bottom = _resistor(script, "RLOAD", load_x, load_y, params["vbb_load_width_um"],
+                                      params["vbb_load_length_um"])
+    feed = Rect(load_x - JUNCTION / 2, vbb_pad.y0, vbb_pad.x0 + 1.0, vbb_pad.y0 + FEED)
+    script.paint("metal5", feed)
+    landing = Rect(load_x - JUNCTION / 2, load_top.y1 + 1.0, load_x + JUNCTION / 2, load_top.y1 + 1.0 + JUNCTION)
+    script.paint("metal5", Rect(landing.x0, landing.y0, landing.x1, feed.y1))
+    script.stack(landing, 4, bottom=1)
+    script.paint("metal2", Rect(load_top.x0, load_top.y0, load_top.x1, landing.y1))
+    script.paint("metal1", Rect(load_bottom.x0 - RETURN, bottom_bar.y0, load_bottom.x1, load_bottom.y1))
+    script.paint("metal1", Rect(bottom_bar.x1 - 10.0, bottom_bar.y0, load_bottom.x1, bottom_bar.y1 - 1.0))
 
     # CAS: Metal3 tracks under the cells, Metal4 risers into each cell and up to the generator's pads
     cas_pads = [placed(generator[f"CAS{index + 1}"][1]) for index in range(cells)]

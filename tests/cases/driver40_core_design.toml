@@ -50,7 +50,8 @@ cas_drop_v = 0.46
 input_termination_ohm = 50.0
 replica_nx = 1
 replica_re_width_um = 1.7
-replica_re_length_um = 1.09
+replica_re_length_um = 1.17
+replica_wiring_ohm = 1.51
 base_resistor_width_um = 0.5
 base_resistor_length_um = 6.0
 pmos_unit_width_um = 40.0

@@ -45,7 +45,7 @@ XP1 RC IOUT VCC VCC sg13_hv_pmos w=40e-6 l=2e-6 ng=4 m=20
 XMIR IREF IOUT VSS bias_mirror
 XQ2R RC CASTOP RM VSS npn13G2 Nx=1
 XQ1R RM RB RE VSS npn13G2 Nx=1
-XRR RE VSS VSS rppd w=1.7e-6 l=1.09e-6 m=1 b=0
+XRR RE VSS VSS rppd w=1.7e-6 l=1.17e-6 m=1 b=0
 XRB VBB RB VSS rppd w=0.5e-6 l=6e-6 m=1 b=0
 XCR RC VSS cap_cmim w=40e-6 l=40e-6 m=1
 XQF VCC RC VBB VSS npn13G2 Nx=2

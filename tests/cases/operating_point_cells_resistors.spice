@@ -1,0 +1,11 @@
+* 250 ohm from each tap to VSS
+.subckt cell_loads OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 VSS
+RCELL1 OUT1 VSS 250
+RCELL2 OUT2 VSS 250
+RCELL3 OUT3 VSS 250
+RCELL4 OUT4 VSS 250
+RCELL5 OUT5 VSS 250
+RCELL6 OUT6 VSS 250
+RCELL7 OUT7 VSS 250
+RCELL8 OUT8 VSS 250
+.ends
