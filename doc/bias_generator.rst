@@ -15,18 +15,25 @@ Circuit
 l = 2 um, 50 uA) with its gate on IREF. The mirror's 0.5 mA output goes into a PMOS diode of eight
 units, and twenty matched units source 1.25 mA into the replica.
 
-**VBB.** The replica is the gain cell's cascode at one emitter: Q1R and Q2R are npn13G2 with
-Nx = 1, Q1R's emitter resistor is the cell's Re scaled by its Nx (one rppd 1.7 um wide and
-1.09 um long, 207.3 ohm against 8 x 25.97 ohm, with five contacts per head for its 1.25 mA), and
-Q2R's base sits on CASTOP, so Q1R sees the collector voltage of a cell. The replica collector (RC) drives the follower QF, whose emitter is VBB, and VBB returns
-to Q1R's base. The loop settles where Q1R carries exactly the PMOS current, so a cell of Nx = 8 on
-VBB carries 8 x 1.25 = 10 mA. QF (Nx = 2) carries the input line's base currents, a 0.5 mA sink
-and, in driver40_core, the 2.9 mA of the VBB load resistor there, which keeps its output impedance
-a few ohms down to 0.1 GHz (see the Driver core datasheet). A 2.4 pF cmim on RC sets the loop's dominant pole, and VBB has 2.4 pF of its own.
+**VBB.** The replica is the gain cell's cascode at one emitter: Q1R and Q2R are npn13G2 with Nx =
+1, and Q2R's base sits on CASTOP, so Q1R sees the collector voltage of a cell. Q1R's emitter
+resistor is the cell's Re with the cell's emitter wiring, scaled by its Nx: one rppd 1.7 um wide
+and 1.17 um long, 219.5 ohm against 8 x (25.97 + 1.51) ohm, with five contacts per head for its
+1.25 mA. The 1.51 ohm (``replica_wiring_ohm``) is the extracted cell's 2.07 ohm from Q1's emitter
+to its Re less the replica's own 4.43 ohm over eight, from ammeters in a copy of the extracted core
+at typical, taken before the copy was drawn (scratch, not kept). The replica collector (RC) drives
+the follower QF, whose emitter is VBB, and VBB returns to Q1R's base. The loop settles where Q1R
+carries exactly the PMOS current, so a cell of Nx = 8 on VBB carries 8 x 1.25 = 10 mA. QF (Nx = 2)
+carries the input line's base currents, a 0.5 mA sink and, in driver40_core, the 2.9 mA of the VBB
+load resistor there, which keeps its output impedance a few ohms down to 0.1 GHz (see the Driver
+core datasheet). A 2.4 pF cmim on RC sets the loop's dominant pole, and VBB has 2.4 pF of its own.
 
 The base resistor RB (3.2 kohm) raises VBB over the replica's base by the replica's base current
 times 3.2 kohm. That is the drop that eight cells' base currents make in the input line's 50 ohm
-end resistor, since the replica's base current is an eighth of one cell's.
+end resistor, since the replica's base current is an eighth of one cell's. RB senses VBB at the
+pad, on a wire of its own, so the loop holds the pad, and the follower's wiring from QF to the pad
+is inside the loop. In driver40_core RIN leaves the pad on TopMetal2 and the VBB load on Metal5,
+so the load's current flows neither between RB and RIN nor in RB's wire.
 
 **CAS drop.** QM with RA and RBB is a VBE multiplier hung from VCC, so its base node MB sits
 VBE x RA / RBB under VCC. RA and RBB are both rppd, so the drop does not move with the res
@@ -69,7 +76,7 @@ Layout
 
 .. image:: views/bias_generator.png
 
-The block is 186.4 by 209.5 um (commit f33c4a2). The mirror sits at the bottom left in its own ring, and a ladder
+The block is 192.4 by 211.6 um. The mirror sits at the bottom left in its own ring, and a ladder
 of ptap rings above it holds the NMOS sink rows, the amplifier's pair, load and pass devices, the
 PMOS mirror rows, the four npn13G2 and the rppd. Each opening of the ladder is only as wide as its
 own band, and a ptap rung runs between the npn13G2 row and its tracks, so that every side of every
@@ -78,7 +85,7 @@ Each band brings its nets out to the right, to
 one Metal4 trunk per net, and the three cmim lie over the ladder. The rsil string and the
 TopMetal2 pads of VBB and CAS1 to CAS8 run up the right edge, with IREF and VCC at the bottom.
 
-Three paths carry current where a few ohms move the operating point, so they are drawn apart:
+Four paths carry current where a few ohms move the operating point, so they are drawn apart:
 
 - The replica's Re sits right under Q1R, joined by a short Metal2 plate, and its bottom head is
   strapped wide to the ring, as in the gain cell. The extracted emitter path is 4.4 ohm, most of
@@ -87,6 +94,10 @@ Three paths carry current where a few ohms move the operating point, so they are
   head, so the 1.4 mA of the pass devices does not shift the taps (0.9 mV left, against 28 mV
   with one shared trunk).
 - RA's top has its own sense trunk to the VCC pad, so the drop is taken from VCC at the pad.
+- RB's top has its own sense trunk, which meets VBB on TopMetal2 under the VBB pad. The
+  follower's 3.4 mA runs on a 3 um track out of the npn band and a 5 um trunk, about 9 ohm from QF
+  to the pad after extraction. Each ohm there lifts RC by 3.4 mV and takes headroom from the
+  replica's PMOS source (see Limits).
 
 Ports
 -----
@@ -140,17 +151,44 @@ and at both res corners (VBB and the drop within 10 mV, every offset within 5 %)
 Operating point
 ---------------
 
-The operating_point testbench drives the extracted block with IREF from an ideal 100 uA source and
-hangs one extracted gain cell on VBB (through the input line and its 50 ohm end resistor) and on
-CAS1. CAS1 serves the near-end cell, whose tap sits lowest on the output line. The output line,
-the extension and the extracted termination are the line model's ladders, with OUT held at VCC by
-the bias tee. Copies of the cell's currents stand in for the other seven cells at their taps.
-The supplies ramp up in a transient and the figures are read once the cell current has settled
-(to better than 0.001 %). The self-biased run opens the bias tee and raises VTERM alone until OUT
-sits at VCC.
+The cell_current row is read on the extracted driver40_core, where the bias generator feeds all
+eight cells through the core's own VBB and CAS wiring. The operating_point testbench places the
+core on the line ladders in rated operation, with the sparam bench's fixture as it stands at DC
+(the bias tee a short from the supply to OUT, the source's DC block open, VTERM tied to VCC). The
+supplies ramp up in a 3 us transient, because a plain operating point of the extracted core fails
+at one corner or another, and every cell's Q2 collector current is read at the end. Figures from
+``signoff run signoff/driver40.toml`` at commit 40a78cf:
 
-Figures from ``signoff run signoff/driver40.toml`` at commit e1d4d94, on the extracted netlists. The
-benches load VBB with the core's 400 ohm rppd as driver40_core does, and QF has Nx = 2:
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Cell current, least to largest of eight (mA)
+     - typical
+     - slow_hot_res_high
+     - slow_hot_res_low
+     - fast_cold_res_high
+     - fast_cold_res_low
+   * - driver40_core
+     - 9.82 to 9.94
+     - 8.97 to 9.09
+     - 9.08 to 9.21
+     - 10.12 to 10.25
+     - 10.04 to 10.18
+
+Over the ten mismatch samples at typical the cells run at 9.07 to 10.43 mA, so the row (8.5 to
+11.5 mA) is met at every corner and in every sample. At every corner tap 1 runs least and tap 4
+most.
+
+The bias_point testbench drives the extracted block alone, with IREF from an ideal 100 uA source,
+and hangs one extracted gain cell on VBB (through the input line and its 50 ohm end resistor) and
+on CAS1. CAS1 serves the near-end cell, whose tap sits lowest on the output line. The output line,
+the extension and the extracted termination are the line model's ladders, with OUT held at VCC by
+the bias tee. Copies of the cell's currents stand in for the other seven cells at their taps, and
+the core's 400 ohm VBB load hangs on the VBB pin. The supplies ramp up in a transient and the
+figures are read once the cell current has settled (to better than 0.001 %). The self-biased run
+opens the bias tee and raises VTERM alone until OUT sits at VCC. Figures from the same run (the
+cell current here is Q1's collector current):
 
 .. list-table::
    :header-rows: 1
@@ -164,18 +202,18 @@ benches load VBB with the core's 400 ohm rppd as driver40_core does, and QF has 
      - fast_cold_res_low
      - unit
    * - cell current (tap 1)
-     - 9.45
-     - 9.02
-     - 9.01
-     - 9.63
-     - 9.55
+     - 9.83
+     - 9.29
+     - 9.28
+     - 10.06
+     - 9.95
      - mA
    * - Q1 VCE
-     - 0.789
-     - 0.679
-     - 0.743
-     - 0.872
-     - 0.931
+     - 0.776
+     - 0.667
+     - 0.733
+     - 0.857
+     - 0.919
      - V
    * - Q2 VCE
      - 1.374
@@ -185,11 +223,11 @@ benches load VBB with the core's 400 ohm rppd as driver40_core does, and QF has 
      - 1.400
      - V
    * - VBB
+     - 1.173
      - 1.160
-     - 1.149
-     - 1.110
-     - 1.186
-     - 1.143
+     - 1.120
+     - 1.201
+     - 1.156
      - V
    * - CAS drop (VCC to CASTOP)
      - 0.491
@@ -199,25 +237,25 @@ benches load VBB with the core's 400 ohm rppd as driver40_core does, and QF has 
      - 0.502
      - V
    * - CAS1 offset
-     - 75.3
-     - 108.9
-     - 84.6
-     - 74.8
-     - 58.6
+     - 75.6
+     - 109.7
+     - 85.2
+     - 75.0
+     - 58.8
      - mV
    * - line drop at tap 1
-     - 70.4
-     - 106.0
-     - 104.6
-     - 44.7
-     - 44.2
+     - 73.2
+     - 109.2
+     - 107.9
+     - 46.7
+     - 46.0
      - mV
    * - self-biased Q2 VCE
-     - 1.507
-     - 1.519
-     - 1.493
-     - 1.501
-     - 1.483
+     - 1.512
+     - 1.525
+     - 1.499
+     - 1.505
+     - 1.486
      - V
    * - self-biased CAS drop
      - 0.491
@@ -227,21 +265,15 @@ benches load VBB with the core's 400 ohm rppd as driver40_core does, and QF has 
      - 0.502
      - V
    * - self-biased VTERM
-     - 6.05
-     - 6.16
-     - 5.50
-     - 6.54
-     - 5.83
+     - 6.17
+     - 6.29
+     - 5.65
+     - 6.64
+     - 5.91
      - V
 
-The cell_current row (8.5 to 11.5 mA, ten mismatch samples at typical) is met: 9.01 to 9.80 mA.
-The same samples on the schematic netlists (``signoff sim signoff/driver40.toml operating_point
---schematic`` at commit e1d4d94) give 9.58 to 10.58 mA, with 9.93 mA at nominal typical. After
-extraction the cell runs about 0.48 mA low at typical because the gain cell's own emitter wiring
-(about 2.9 ohm to its Re plus about 1 ohm to VSS) has no counterpart in the replica.
-
 The self-biased CAS drop equals the rated one to 0.1 mV at every corner, so raising VTERM leaves
-the bias where it is. The tap-1 Q2 then sits at 1.48 to 1.52 V, because the near end is now the
+the bias where it is. The tap-1 Q2 then sits at 1.49 to 1.53 V, because the near end is now the
 highest point of the line.
 
 Power-up
@@ -298,8 +330,12 @@ Limits
 - The offsets follow temperature but not TopMetal2's sheet corner. On the extracted block the
   tap-1 offset is 20.0 mV short of the line's drop at slow_hot_res_low and 30.1 mV over it at
   fast_cold_res_high. This is listed as ``saulen:miss:cas_divider_sheet``.
-- After extraction the cell runs 4 to 10 % under 10 mA (see Operating point), because the
-  replica does not copy the gain cell's emitter wiring.
+- The replica's PMOS source has little headroom. Its drain, RC, sits a follower VBE and the
+  follower's wiring drop above VBB, so at 2.375 V it is 0.31 to 0.33 V under VCC, and the source
+  gives 1.13 to 1.16 mA instead of 1.25 mA at the slow-hot corners (1.23 mA at typical). The cells
+  in driver40_core therefore run at 9.0 to 9.2 mA there and at 9.8 to 10.2 mA elsewhere. Figures
+  from ammeters in a scratch copy of the operating_point deck on the extraction of commit 40a78cf,
+  not part of CI.
 - The CAS amplifier can only source. If the Q2 base currents reversed (a Q2 driven past BVCEO),
   CASTOP would rise.
 - Without IREF the cells are off, so a loss of IREF in self-biased operation leaves every Q2

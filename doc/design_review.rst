@@ -14,9 +14,9 @@ parts that are not built yet, so the last column names the issue and part that b
 
 The parts built so far are the gain cell with its own bench, the line model with its ladders, the
 cell-count study, and the termination with its termination_dc bench, the open_finger fault and
-the termination study, the bias mirror and bias generator with the operating_point and
+the termination study, the bias mirror and bias generator with the bias_point and
 power_up benches, the bias equations and the guard-ring check, and driver40_core with the sparam
-bench. The gain cell layout is drawn with
+and operating_point benches. The gain cell layout is drawn with
 the Nx of the design file, and the
 gain_cell bench prints the cell's transconductance at 1 and 50 GHz, the quiescent VCE of Q1 and
 Q2 with ideal bias, the input and output capacitance and the emitter balance of Q1 against Q2 at
@@ -54,7 +54,7 @@ termination's reflection with its lead and VTERM decoupling in driver40_core.
        ``tests/test_bias.py::test_divider_lengths_reproduce_the_line`` and
        ``test_committed_divider_is_the_sized_one`` hold its taps to the line model's drop at every
        tap, and ``test_tap_offsets_against_simulation`` holds the equations to a DC simulation of
-       the schematic at typical and both res corners. The operating_point bench prints the tap-1
+       the schematic at typical and both res corners. The bias_point bench prints the tap-1
        offset beside the line's drop (``cas1_offset_mv``, ``line_drop1_mv``) and the cell's Q2 VCE
        at every corner: on the extracted block at commit 5759270 the offset is 75.3 mV against a
        71.0 mV drop at typical, and Q2 sits at 1.29 to 1.42 V. The own row cell_q2_vce holds that
@@ -71,7 +71,7 @@ termination's reflection with its lead and VTERM decoupling in driver40_core.
      - The drop is a VBE multiplier (QM with two rppd) buffered by a PMOS-pass amplifier.
        ``tests/test_bias.py::test_cas_drop_is_a_ratio`` (the equations move less than 5 mV over
        the res corners) and ``test_cas_drop_against_simulation`` (the schematic at typical and
-       both res corners, within 10 mV). The operating_point bench prints ``cas_drop_v`` at every
+       both res corners, within 10 mV). The bias_point bench prints ``cas_drop_v`` at every
        corner on the extracted block: 0.462 and 0.465 V at the two slow-hot corners (res low and
        high) and 0.502 and 0.503 V at the fast-cold ones (commit 5759270).
    * - 4
@@ -92,7 +92,7 @@ termination's reflection with its lead and VTERM decoupling in driver40_core.
        held by ``tests/test_schematic.py::test_termination_matches_design`` and by lvs of
        ``termination`` in ``signoff run``, and the termination_dc bench measures to VTERM (see
        the Termination datasheet). The bias generator has no VTERM port, and the
-       operating_point bench's self-biased run (VTERM raised alone until OUT sits at VCC) prints
+       bias_point bench's self-biased run (VTERM raised alone until OUT sits at VCC) prints
        ``self_biased_cas_drop_v`` equal to the rated ``cas_drop_v`` within 0.1 mV at every corner
        (commit 5759270), with the figures in the Bias generator datasheet.
    * - 6
@@ -302,7 +302,7 @@ self-biased operation, whose taps rise toward the near end by the line's drop. T
 bench runs both operations at every corner and holds every Q2 VCE to 1.40 to 1.60 V in both.
 
 The bias generator as built has one setting. With the line that the cell-count study chose (wider,
-so about 75 mV of drop at typical instead of 140 mV), the operating_point bench's self-biased run
+so about 75 mV of drop at typical instead of 140 mV), the bias_point bench's self-biased run
 puts the tap-1 Q2 at 1.48 to 1.52 V over the five corners with the rated taps, inside BVCEO. Every
 tap is only seen with driver40_core, so the second setting stays open as
 ``saulen:miss:self_biased_cas_slope``.
@@ -482,3 +482,19 @@ other three concern the termination and are covered as follows.
        plates were made compact instead, which took each tap's direct capacitance from 13.9 to
        7.5 fF.
      - termination_resistance at every corner in the same run, and the finger's drc, lvs and pex.
+
+Bias of the extracted core (issue 31)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VBB load current crossed wiring between RB and RIN; extracted cells ran 7.9 to 8.7 mA.
+     - high
+     - RB senses VBB at the pad, the load hangs apart, the replica copies emitter wiring.
+     - cell_current on the operating_point bench

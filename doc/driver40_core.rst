@@ -48,6 +48,12 @@ S11 rose to about -7 dB near 0.2 GHz in scratch runs of the schematic. RLOAD the
 another 2.9 mA from VBB, QF has Nx = 2 for its 3.4 mA (1.7 mA per emitter), and CVB behind RVB
 holds VBB above a few hundred MHz.
 
+The bias generator's replica regulates VBB at its pad, where its base resistor RB senses it on a
+wire of its own. RIN's trunk leaves the pad on TopMetal2, and RLOAD hangs from the pad's Metal5
+under it, so RLOAD's current flows neither in RB's wire nor between the pad and RIN. On the
+extracted VBB network RLOAD's 2.9 mA moves RB's and RIN's heads by the same 26 mV, and the cells'
+base currents leave 0.5 mV between them (network solved from the extraction of commit 40a78cf).
+
 **VTERM.** The fingers return to VTERM, and the supply's 0.3 nH would sit in series with them.
 The decoupling from VTERM to VSS is two levels of ten cmim in series, so each level holds half
 of the self-biased VTERM (3.6 V at 7.1 V). The SG13G2 Process Specification (section 2.12) gives
@@ -66,7 +72,7 @@ Layout
 
 .. image:: views/driver40_core.png
 
-The core is 3153 by 433 um (1.366 mm2 in the lvs figure of the run on top of commit d375150). From the bottom up:
+The core is 3159 by 433 um (1.369 mm2 in the lvs figure of the run at commit 40a78cf). From the bottom up:
 
 - The CAS tracks, eight Metal3 wires at 6 um pitch. Each rises on Metal4 into its cell's CAS
   stack, and at the far end on Metal4 to its pad of the bias generator.
@@ -80,7 +86,7 @@ The core is 3153 by 433 um (1.366 mm2 in the lvs figure of the run on top of com
 
 Metal1 wider than 30 um needs slits, so each plane is strips of at most 28 um with 2 um slits
 along the lines, joined at every cell. The VBB parts sit between INEND and the bias generator,
-and the VTERM decoupling left of the termination.
+with RLOAD under the generator's VBB pad, and the VTERM decoupling left of the termination.
 
 The cells' 80 mA returns to VSS through the planes and the bus. With the VSS port at one end of
 the input plane instead, an extracted operating point at typical gave 8.4 mA per cell, so the bus
@@ -129,24 +135,27 @@ Ports
 Sign-off
 --------
 
-``signoff run signoff/driver40.toml`` on top of commit d375150 passes drc, lvs (every device and
-size, with the gain cells, the termination and the bias generator as our own subcircuits) and pex
-of the core, and ``make check-guard-rings`` finds every npn13G2 and MOS device of it in its ring.
+``signoff run signoff/driver40.toml`` at commit 40a78cf passes drc, lvs (every device and size,
+with the gain cells, the termination and the bias generator as our own subcircuits) and pex of
+the core, and ``make check-guard-rings`` finds every npn13G2 and MOS device of it in its ring.
 The small-signal figures of the sparam bench are in the driver40 design notes, Small-signal
 performance. The same run gives 0.072 to 0.078 for the vterm_decoupling row (at most 0.1), and the
 termination_ac bench, which places the core with its cells unpowered, gives the termination's
-figures in the Termination datasheet.
+figures in the Termination datasheet. The operating_point bench holds every cell's Q2 collector
+current to the cell_current row, at the five corners and in ten mismatch samples at typical, with
+the figures in the Bias generator datasheet (Operating point).
 
 The sparam bench sets its operating point from a nodeset of the bias generator's levels at
-typical. Without it the extracted core's operating point failed at both slow-hot corners in an
-earlier ``signoff run`` of this issue's tree (Newton, gmin and source stepping, then the transient
-operating point). In scratch copies of those decks the nodeset made them converge, and in the run
-above every corner converged with it.
+typical, with which every corner of the run above converged. A plain operating point of the
+extracted core is fragile: with the sparam bench's nodeset or a fuller one, scratch runs of the
+operating_point deck lost one corner or another in Newton, gmin and source stepping and the
+transient operating point. The operating_point bench therefore ramps the supplies in a transient
+instead.
 
 Open points
 -----------
 
-- The bandwidth, input_match, group_delay_ripple and stability rows are not met after extraction
+- The bandwidth, group_delay_ripple and stability rows are not met after extraction
   (see the driver40 design notes). They stay in ``signoff/pending`` with their figures.
 - The termination's reflection is 0.32 to 0.37 up to 20 GHz and 0.84 to 0.87 at 50 GHz because
   of the fingers' capacitance (the termination_reflection row and

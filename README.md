@@ -12,8 +12,8 @@ Every cell is a Python generator that writes a Magic Tcl script, and Magic write
 | `finger_resistor` | one rppd finger (19.0 by 18.735 um, 260 ohm) with 56 contacts per head and a via stack on each head up to a 7 by 3 um TopMetal2 plate, in a ptap ring | LINE, SUPPLY, VSS | drc, lvs, pex |
 | `termination` | six `finger_resistor` at 25 um pitch, strapped to a TopMetal2 VTERM bus | T1 to T6, VTERM, VSS | drc, lvs, pex, the termination_dc bench, the termination_ac bench (in driver40_core, with the VTERM decoupling) and the open_finger fault |
 | `bias_mirror` | sg13_hv_nmos mirror 1:5 (two diode and ten output units of w = 10 um, l = 2 um, one row with end dummies), guard ring | IREF, IOUT, VSS | drc, lvs, pex |
-| `bias_generator` | `bias_mirror`, PMOS mirror, Q1 and Q2 replica with its own Re and follower for VBB, VBE multiplier, CAS amplifier and rsil divider for CAS1 to CAS8, guard rings | IREF, VCC, VBB, CAS1 to CAS8, VSS | drc, lvs, pex, the operating_point and power_up benches, the short_cas_reference fault |
-| `driver40_core` | eight `gain_cell` at the input line's tap pitch, `termination`, `bias_generator`, the input line's 50 ohm end resistor, VBB and VTERM decoupling, Metal1 planes under both lines and a ground bus, with a TopMetal2 port at every line tap | IN1 to IN8, OUT1 to OUT8, T1 to T6, INEND, VCC, VTERM, IREF, VSS | drc, lvs, pex, the guard-ring check and the sparam and termination_ac benches |
+| `bias_generator` | `bias_mirror`, PMOS mirror, Q1 and Q2 replica with its own Re and follower for VBB, VBE multiplier, CAS amplifier and rsil divider for CAS1 to CAS8, guard rings | IREF, VCC, VBB, CAS1 to CAS8, VSS | drc, lvs, pex, the bias_point and power_up benches, the short_cas_reference fault |
+| `driver40_core` | eight `gain_cell` at the input line's tap pitch, `termination`, `bias_generator`, the input line's 50 ohm end resistor, VBB and VTERM decoupling, Metal1 planes under both lines and a ground bus, with a TopMetal2 port at every line tap | IN1 to IN8, OUT1 to OUT8, T1 to T6, INEND, VCC, VTERM, IREF, VSS | drc, lvs, pex, the guard-ring check and the sparam, operating_point and termination_ac benches |
 | `guard_ring` | ptap ring of Activ, pSD, Cont and Metal1 | VSS | none of its own: it holds no device, so it is signed off inside every cell that uses it, and `make check-guard-rings` holds every npn13G2 and MOS device to one |
 
 The cells are described in `doc/`, one datasheet each. The whole `driver40`, which draws the lines over the core's taps, is not built yet. It is in `signoff/pending`.
@@ -37,7 +37,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 The project needs the machine's `signoff` tool, which is its sign-off. `signoff run signoff/driver40.toml` checks drc, lvs and pex of every listed cell and simulates every bench row at the five corners of the specification on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`, the list of what is not met or not built yet.
 
-The specification's rows and corners are the locked copy in `signoff/driver40.limits.toml`, which is never edited here. Rows of our own (the gain cell's two benches, the operating point, power-up, VTERM decoupling, the termination's reflection) are in `signoff/driver40.toml`. The small-signal rows are simulated on the extracted `driver40_core` with the line ladders between its taps (`benches/sparam.sp`), and `python3 -m saulen.measure.sparam` turns the two-port data into the figures. The bias generator's expected levels come from `saulen/bias.py`, whose equations are tested against a DC simulation of the schematic; the same module gives the CAS1 tap's source resistance, against which the gain_cell_cas bench is tested on the schematic.
+The specification's rows and corners are the locked copy in `signoff/driver40.limits.toml`, which is never edited here. Rows of our own (the gain cell's two benches, the bias generator's operating point with one cell, power-up, VTERM decoupling, the termination's reflection) are in `signoff/driver40.toml`. The small-signal rows are simulated on the extracted `driver40_core` with the line ladders between its taps (`benches/sparam.sp`), and `python3 -m saulen.measure.sparam` turns the two-port data into the figures. The cell_current row is read on the same extracted core at DC (`benches/operating_point.sp`), every cell's Q2 collector current at the five corners and in ten mismatch samples. The bias generator's expected levels come from `saulen/bias.py`, whose equations are tested against a DC simulation of the schematic; the same module gives the CAS1 tap's source resistance, against which the gain_cell_cas bench is tested on the schematic.
 
 ## Lines and studies
 
