@@ -333,7 +333,7 @@ Limits
 - The replica's PMOS source has little headroom. Its drain, RC, sits a follower VBE and the
   follower's wiring drop above VBB, so at 2.375 V it is 0.31 to 0.33 V under VCC, and the source
   gives 1.13 to 1.16 mA instead of 1.25 mA at the slow-hot corners (1.23 mA at typical). The cells
-  in driver40_core therefore run at 9.0 to 9.2 mA there and at 9.8 to 10.2 mA elsewhere. Figures
+  in driver40_core therefore run at 9.0 to 9.2 mA there and at 9.8 to 10.3 mA elsewhere. Figures
   from ammeters in a scratch copy of the operating_point deck on the extraction of commit 40a78cf,
   not part of CI.
 - The CAS amplifier can only source. If the Q2 base currents reversed (a Q2 driven past BVCEO),
