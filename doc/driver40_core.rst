@@ -86,7 +86,8 @@ The core is 3159 by 433 um (1.369 mm2 in the lvs figure of the run at commit 40a
 
 Metal1 wider than 30 um needs slits, so each plane is strips of at most 28 um with 2 um slits
 along the lines, joined at every cell. The VBB parts sit between INEND and the bias generator,
-with RLOAD under the generator's VBB pad, and the VTERM decoupling left of the termination.
+with RLOAD under the TopMetal2 from the generator's VBB pad, and the VTERM decoupling left of
+the termination.
 
 The cells' 80 mA returns to VSS through the planes and the bus. With the VSS port at one end of
 the input plane instead, an extracted operating point at typical gave 8.4 mA per cell, so the bus

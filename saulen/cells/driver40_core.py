@@ -29,7 +29,7 @@ GROUND_BUS = 58.0         # Metal1 and TopMetal1 beyond the output lane; the cel
 
 # VBB parts, from the input line down
 DAMPING_DROP = 90.0       # input line to the VBB damping resistor's centre
-LOAD_OFFSET = 15.0        # VBB trunk to the load resistor, which sits under the generator's VBB pad
+LOAD_OFFSET = 15.0        # VBB trunk to the load resistor, under the TopMetal2 from the generator's VBB pad
 LOAD_DROP = 20.0          # generator's VBB pad to the load resistor's centre
 FEED = 3.0                # Metal5 from the pad to the load
 RETURN = 6.0              # extra width of the load's Metal1 return
