@@ -345,3 +345,9 @@ Limits
   power_up deck on the schematic, with one cell's 3 pF and again with 3 pF on every tap. Neither
   loop rang. With all eight taps loaded the CAS loop overshot once at the slow-hot corners and
   settled to 1 mV within 105 ns. This is not part of CI.
+- With RB sensing at the pad, the follower's wiring and the core's VBB decoupling sit inside the
+  VBB loop. A 300 uA step drawn from INEND of the extracted core moves INEND by 16.8 mV at typical
+  and 19.9 mV at slow_hot_res_high, with 23 % and 12 % overshoot, and it settles to 5 % within 3.5
+  and 4.7 ns. On the extraction of commit db655d1, where RB sensed beside the follower, the same
+  step gave 17 % and 9 %. These are scratch runs of the operating_point deck with the step added,
+  on the extraction of commit 40a78cf, not part of CI.
