@@ -52,23 +52,24 @@ CTEE OUT PORT2 1m
 VPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 40
 
 * A plain operating point of the extracted core loses the npn13G2 thermal nodes at the slow-hot
-* corners, and gmin and source stepping fail after it, so the bias levels start from their values
-* at typical, held to VCC where they hang from it.
-.nodeset v(xcore.xb_rm)=1.1452
-.nodeset v(xcore.xb_iout)=1.3725
-.nodeset v(xcore.xb_g)=1.3698
-.nodeset v(xcore.xb_d1)=1.2850
-.nodeset v(xcore.xb_tail)=0.9444
-.nodeset v(xcore.xb_rc)={vdd - 0.3921}
-.nodeset v(xcore.xb_re)=0.2622
-.nodeset v(xcore.xb_mb)={vdd - 0.4968}
-.nodeset v(xcore.xb_rb)=1.1511
-.nodeset v(xcore.xb_me)=1.2155
-.nodeset v(xcore.xb_castop)={vdd - 0.4669}
-.nodeset v(xcore.vbb)=1.2044
-.nodeset v(xcore.cas1)={vdd - 0.5639}
-.nodeset v(xcore.cas4)={vdd - 0.5498}
-.nodeset v(xcore.cas8)={vdd - 0.4984}
+* corners, and gmin and source stepping fail after it. Which corner fails changes with the order of
+* the extracted netlist, which Magic does not hold from one run to the next, so the bias levels start
+* from a line in vdd through their values at typical and the mean of the two slow-hot corners.
+.nodeset v(xcore.xb_rm)={1.1453 + 0.496 * (vdd - 2.5)}
+.nodeset v(xcore.xb_iout)={1.3690 + 1.342 * (vdd - 2.5)}
+.nodeset v(xcore.xb_g)={1.3581 + 1.941 * (vdd - 2.5)}
+.nodeset v(xcore.xb_d1)={1.2823 + 1.477 * (vdd - 2.5)}
+.nodeset v(xcore.xb_tail)={0.9452 + 0.933 * (vdd - 2.5)}
+.nodeset v(xcore.xb_rc)={2.1150 + 0.471 * (vdd - 2.5)}
+.nodeset v(xcore.xb_re)={0.2812 + 0.154 * (vdd - 2.5)}
+.nodeset v(xcore.xb_mb)={2.0040 + 0.774 * (vdd - 2.5)}
+.nodeset v(xcore.xb_rb)={1.1710 + 0.406 * (vdd - 2.5)}
+.nodeset v(xcore.xb_me)={1.2152 + 0.403 * (vdd - 2.5)}
+.nodeset v(xcore.xb_castop)={2.0338 + 0.752 * (vdd - 2.5)}
+.nodeset v(xcore.vbb)={1.2089 + 0.327 * (vdd - 2.5)}
+.nodeset v(xcore.cas1)={1.9322 + 0.968 * (vdd - 2.5)}
+.nodeset v(xcore.cas4)={1.9468 + 0.941 * (vdd - 2.5)}
+.nodeset v(xcore.cas8)={2.0002 + 0.808 * (vdd - 2.5)}
 
 .control
 set wr_singlescale
