@@ -146,12 +146,15 @@ figures in the Termination datasheet. The operating_point bench holds every cell
 current to the cell_current row, at the five corners and in ten mismatch samples at typical, with
 the figures in the Bias generator datasheet (Operating point).
 
-The sparam bench sets its operating point from a nodeset of the bias generator's levels at
-typical, with which every corner of the run above converged. A plain operating point of the
-extracted core is fragile: with the sparam bench's nodeset or a fuller one, scratch runs of the
-operating_point deck lost one corner or another in Newton, gmin and source stepping and the
-transient operating point. The operating_point bench therefore ramps the supplies in a transient
-instead.
+A plain operating point of the extracted core is fragile, and which corner it loses changes with
+the order of the extracted netlist, which Magic does not keep from one run to the next. The sparam
+bench therefore starts from a nodeset of the bias generator's levels, a line in vdd through their
+values at typical and the mean of the two slow-hot corners. In scratch runs of its operating point
+on three extractions of commit 40a78cf and three reorderings of one, it converged at every corner
+(30 of 30), where the nodeset of typical levels alone failed in 3 of 30, as it did at
+slow_hot_res_low in a 2-core run of ``.ci/run`` at that commit. The operating_point bench ramps the
+supplies in a transient instead, because scratch runs of it with an operating point lost one
+corner or another with either nodeset.
 
 Open points
 -----------
