@@ -81,7 +81,7 @@ BI8 I8 0 I = i(VBASE)
 * A plain op loses the npn13G2 thermal nodes in Newton at 85 C, and a DC sweep of the supplies
 * can stall where the bias turns on, so the supplies ramp up in a transient and the figures are
 * read at its end.
-tran 5n 6u
+tran 10n 6u
 let last = length(time) - 1
 
 * Q1's collector current is the current into OUT plus Q2's base current
@@ -110,7 +110,7 @@ echo "line_drop1_mv = $&line_drop1_mv"
 * self-biased operation, the bias untouched
 alterparam self_biased = 1
 reset
-tran 5n 10u
+tran 10n 10u
 let last = length(time) - 1
 let self_biased_cell_current_ma = 1e3 * (i(vcollector)[last] + i(vcas)[last])
 let self_biased_q1_vce_v = v(xcell.mid)[last] - v(xcell.emit)[last]

@@ -83,7 +83,7 @@ let order = 0
 while order < 2
   alterparam order = $&order
   reset
-  tran 2n 8u
+  tran 5n 8u
   let current = 1e3 * (i(vcollector) + i(vcas))
   let settled[order] = current[length(current) - 1]
   let peak = vecmax(current)
