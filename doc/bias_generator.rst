@@ -348,6 +348,5 @@ Limits
 - With RB sensing at the pad, the follower's wiring and the core's VBB decoupling sit inside the
   VBB loop. A 300 uA step drawn from INEND of the extracted core moves INEND by 16.8 mV at typical
   and 19.9 mV at slow_hot_res_high, with 23 % and 12 % overshoot, and it settles to 5 % within 3.5
-  and 4.7 ns. On the extraction of commit db655d1, where RB sensed beside the follower, the same
-  step gave 17 % and 9 %. These are scratch runs of the operating_point deck with the step added,
+  and 4.7 ns. These are scratch runs of the operating_point deck with the step added,
   on the extraction of commit 40a78cf, not part of CI.
