@@ -114,7 +114,7 @@ Ports
      - 100 uA from an external source, into the mirror's diode (about 1.06 V)
    * - VCC
      - supply
-     - 2.5 V, about 4 mA into the block
+     - 2.5 V, 6.4 to 7.1 mA into the block in driver40_core, with the core's VBB load (see below)
    * - VBB
      - output
      - input line DC, about 1.15 V, to the input line's 50 ohm end resistor
@@ -124,6 +124,14 @@ Ports
    * - VSS
      - ground
      - guard rings and sinks
+
+The VCC current is the mirror's 0.5 mA into the PMOS diode, the replica's 1.25 mA, QF's 0.5 mA
+sink and the core's VBB load of about 2.9 mA, the string's 1 mA sink, the amplifier's 0.1 mA tail,
+the multiplier's 0.2 mA sink, and the base currents of the eight cells' Q1 (through QF) and Q2
+(through the pass device). Without the base currents that adds to 6.45 mA. An ammeter in the VCC
+supply of a scratch copy of the sparam deck, at its operating point on the extraction of commit
+40a78cf, reads 6.67 mA at typical, 6.60 and 7.07 mA at the slow-hot corners (res high, res low)
+and 6.38 and 6.82 mA at the fast-cold corners. This is not part of CI.
 
 The design values are in ``designs/driver40.toml`` under ``[bias_mirror]`` and
 ``[bias_generator]``, checked by ``saulen.design.bias_generator`` before Magic runs, and

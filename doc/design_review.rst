@@ -498,3 +498,19 @@ Bias of the extracted core (issue 31)
      - high
      - RB senses VBB at the pad, the load hangs apart, the replica copies emitter wiring.
      - cell_current on the operating_point bench
+
+Self-biased VTERM (issue 32)
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Notes gave self-biased VTERM as 7.2 V, a ten-cell figure; any fixed VTERM takes Q2 past BVCEO.
+     - high
+     - VTERM regulated per part and temperature so OUT sits at VCC; range 5.65 to 6.64 V.
+     - self_biased_out_error on the bias_point bench

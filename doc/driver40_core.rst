@@ -56,16 +56,18 @@ base currents leave 0.5 mV between them (network solved from the extraction of c
 
 **VTERM.** The fingers return to VTERM, and the supply's 0.3 nH would sit in series with them.
 The decoupling from VTERM to VSS is two levels of ten cmim in series, so each level holds half
-of the self-biased VTERM (3.6 V at 7.1 V). The SG13G2 Process Specification (section 2.12) gives
-no operating voltage for the MIM, only a breakdown of at least 15 V, so one level would have run
-at half of that breakdown. RVT between the levels damps the capacitors' resonance with the supply
-inductance near 1.5 GHz. Above a few GHz, where the 0.3 nH is open, RVT sits in series with every
-finger, so the decoupling was doubled and RVT halved to 3.15 ohm, which keeps the resonance as
-well damped and takes about 3 ohm off the termination there (see the Termination datasheet). RBA
-and RBB give the middle nodes a DC path, which the operating point needs, and hold each level at
-half of VTERM. The sparam bench holds the decoupling to a row of our own, vterm_decoupling: the 0.3 nH
-may raise the termination's reflection by at most 0.1 anywhere from 0.1 to 50 GHz, where without
-the decoupling it raised it by 0.67.
+of the self-biased VTERM (3.3 V at the 6.64 V that the bias_point bench needs at
+fast_cold_res_high, ``signoff run signoff/driver40.toml`` at commit 40a78cf). The SG13G2 Process
+Specification (section 2.12) gives no operating voltage for the MIM, only a breakdown of at least
+15 V, so one level would have run at 44 % of that breakdown. RVT between the levels damps the
+capacitors' resonance with the supply inductance near 1.5 GHz. Above a few GHz, where the 0.3 nH
+is open, RVT sits in series with every finger, so the decoupling was doubled and RVT halved to
+3.15 ohm, which keeps the resonance as well damped and takes about 3 ohm off the termination
+there (see the Termination datasheet). RBA and RBB give the middle nodes a DC path, which the
+operating point needs, and hold each level at half of VTERM. The sparam bench holds the
+decoupling to a row of our own, vterm_decoupling: the 0.3 nH may raise the termination's
+reflection by at most 0.1 anywhere from 0.1 to 50 GHz, where without the decoupling it raised it
+by 0.67.
 
 Layout
 ------
