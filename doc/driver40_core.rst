@@ -153,9 +153,9 @@ the order of the extracted netlist, which Magic does not keep from one run to th
 bench therefore starts from a nodeset of the bias generator's levels, a line in vdd through their
 values at typical and the mean of the two slow-hot corners. In scratch runs of its operating point
 on three extractions of commit 40a78cf and three reorderings of one, it converged at every corner
-(30 of 30), where the nodeset of typical levels alone failed in 3 of 30. The operating_point bench ramps the
-supplies in a transient instead, because scratch runs of it with a plain operating point, from
-the typical nodeset or a fuller one, lost one corner or another.
+(30 of 30), where the nodeset of typical levels alone failed in 3 of 30. The operating_point
+bench ramps the supplies in a transient instead, because scratch runs of it with a plain
+operating point, from the typical nodeset or a fuller one, lost one corner or another.
 
 Open points
 -----------
